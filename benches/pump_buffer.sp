@@ -1,0 +1,180 @@
+Pump buffer phase margin at the lock vctrl
+.include spice/vcdl.spice
+.include spice/charge_pump.spice
+.options method=trap bypass=1
+.csparam supply={vdd}
+
+* sampler input device, idle through the run
+.subckt sampler_input in vss
+xgate vss in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sampler wire estimate until layout replaces it
+cwire in vss 2f
+.ends sampler_input
+
+* supply and line control
+vsupply vdd 0 {vdd}
+vline line_control 0 {vdd/2}
+
+* reference through a kit buffer
+vreference reference 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
+xref_driver reference 0 0 vdd vdd clk_ref sky130_fd_sc_hd__buf_4
+
+* delay line with its real loads
+xline clk_ref line_control vbn vbp start_d0 start_db0 start_d1 start_db1 start_d2 start_db2 start_d3
++ start_db3 start_d4 start_db4 start_d5 start_db5 start_d6 start_db6 start_d7 start_db7 start_d8
++ start_db8 start_d9 start_db9 start_d10 start_db10 start_d11 start_db11 start_d12 start_db12
++ start_d13 start_db13 start_d14 start_db14 start_d15 start_db15 stop_d0 stop_db0 stop_d1 stop_db1
++ stop_d2 stop_db2 stop_d3 stop_db3 stop_d4 stop_db4 stop_d5 stop_db5 stop_d6 stop_db6 stop_d7
++ stop_db7 stop_d8 stop_db8 stop_d9 stop_db9 stop_d10 stop_db10 stop_d11 stop_db11 stop_d12 stop_db12
++ stop_d13 stop_db13 stop_d14 stop_db14 stop_d15 stop_db15 pfd_ref pfd_fb clk0 clk8 vdd 0 vcdl
+xload_start_d0 start_d0 0 sampler_input
+xload_start_db0 start_db0 0 sampler_input
+xload_start_d1 start_d1 0 sampler_input
+xload_start_db1 start_db1 0 sampler_input
+xload_start_d2 start_d2 0 sampler_input
+xload_start_db2 start_db2 0 sampler_input
+xload_start_d3 start_d3 0 sampler_input
+xload_start_db3 start_db3 0 sampler_input
+xload_start_d4 start_d4 0 sampler_input
+xload_start_db4 start_db4 0 sampler_input
+xload_start_d5 start_d5 0 sampler_input
+xload_start_db5 start_db5 0 sampler_input
+xload_start_d6 start_d6 0 sampler_input
+xload_start_db6 start_db6 0 sampler_input
+xload_start_d7 start_d7 0 sampler_input
+xload_start_db7 start_db7 0 sampler_input
+xload_start_d8 start_d8 0 sampler_input
+xload_start_db8 start_db8 0 sampler_input
+xload_start_d9 start_d9 0 sampler_input
+xload_start_db9 start_db9 0 sampler_input
+xload_start_d10 start_d10 0 sampler_input
+xload_start_db10 start_db10 0 sampler_input
+xload_start_d11 start_d11 0 sampler_input
+xload_start_db11 start_db11 0 sampler_input
+xload_start_d12 start_d12 0 sampler_input
+xload_start_db12 start_db12 0 sampler_input
+xload_start_d13 start_d13 0 sampler_input
+xload_start_db13 start_db13 0 sampler_input
+xload_start_d14 start_d14 0 sampler_input
+xload_start_db14 start_db14 0 sampler_input
+xload_start_d15 start_d15 0 sampler_input
+xload_start_db15 start_db15 0 sampler_input
+xload_stop_d0 stop_d0 0 sampler_input
+xload_stop_db0 stop_db0 0 sampler_input
+xload_stop_d1 stop_d1 0 sampler_input
+xload_stop_db1 stop_db1 0 sampler_input
+xload_stop_d2 stop_d2 0 sampler_input
+xload_stop_db2 stop_db2 0 sampler_input
+xload_stop_d3 stop_d3 0 sampler_input
+xload_stop_db3 stop_db3 0 sampler_input
+xload_stop_d4 stop_d4 0 sampler_input
+xload_stop_db4 stop_db4 0 sampler_input
+xload_stop_d5 stop_d5 0 sampler_input
+xload_stop_db5 stop_db5 0 sampler_input
+xload_stop_d6 stop_d6 0 sampler_input
+xload_stop_db6 stop_db6 0 sampler_input
+xload_stop_d7 stop_d7 0 sampler_input
+xload_stop_db7 stop_db7 0 sampler_input
+xload_stop_d8 stop_d8 0 sampler_input
+xload_stop_db8 stop_db8 0 sampler_input
+xload_stop_d9 stop_d9 0 sampler_input
+xload_stop_db9 stop_db9 0 sampler_input
+xload_stop_d10 stop_d10 0 sampler_input
+xload_stop_db10 stop_db10 0 sampler_input
+xload_stop_d11 stop_d11 0 sampler_input
+xload_stop_db11 stop_db11 0 sampler_input
+xload_stop_d12 stop_d12 0 sampler_input
+xload_stop_db12 stop_db12 0 sampler_input
+xload_stop_d13 stop_d13 0 sampler_input
+xload_stop_db13 stop_db13 0 sampler_input
+xload_stop_d14 stop_d14 0 sampler_input
+xload_stop_db14 stop_db14 0 sampler_input
+xload_stop_d15 stop_d15 0 sampler_input
+xload_stop_db15 stop_db15 0 sampler_input
+cclock0 clk0 0 50f
+cclock8 clk8 0 50f
+
+* pump idle, both sources steered to the dummy node
+vhigh high 0 {vdd}
+xpump 0 high 0 high high vbn vbp vctrl vdd 0 charge_pump
+vinput vctrl 0 dc {vdd/2} ac 1
+
+.control
+save v(xline.t0) v(xline.t16)
+* bisect vctrl for a line delay of one period
+let half = supply / 2
+let period = 5n
+let lock = 0
+let slow = 0.4
+let fast = supply - 0.1
+let middle = 0
+let start = 0
+let arrival = 0
+let step = 0
+while step < 8
+  let middle = (slow + fast) / 2
+  alter vline dc = $&middle
+  tran 50p 26n
+  let start = -1
+  let arrival = -1
+  meas tran start when v(xline.t0)=$&half rise=2
+  meas tran arrival when v(xline.t16)=$&half rise=2
+  if start < 0
+    echo "Error: t0 edge not measured"
+    quit 1
+  end
+  let delay_ns = (arrival - start) * 1e9
+  echo "bisection at $&middle V, line delay $&delay_ns ns"
+  if arrival > 0 & arrival - start < period
+    let fast = middle
+  else
+    let slow = middle
+  end
+  let step = step + 1
+end
+let lock = (slow + fast) / 2
+if lock < 0.41 | lock > supply - 0.11
+  echo "Error: no lock vctrl between 0.4 V and vdd - 0.1 V"
+  quit 1
+end
+echo "lock_vctrl_v = $&lock"
+
+* closed-loop response of the follower
+* The follower's loop gain is recovered from its closed-loop gain H as H/(1 - H), because its feedback is a wire inside pump_buffer.
+alter vline dc = $&lock
+alter vinput dc = $&lock
+save v(vctrl) v(xpump.dummy)
+ac dec 40 1k 10g
+let closed = v(xpump.dummy) / v(vctrl)
+let loop_gain = closed / (1 - closed)
+let loop_db = db(loop_gain)
+let loop_phase = 180 / pi * cph(loop_gain)
+let crossing = -1
+meas ac crossing when loop_db=0 fall=1
+if crossing < 0
+  echo "Error: unity loop gain not found"
+  quit 1
+end
+let phase_at_crossing = 1000
+meas ac phase_at_crossing find loop_phase at=$&crossing
+if phase_at_crossing > 360
+  echo "Error: phase at unity loop gain not measured"
+  quit 1
+end
+let phase_margin_deg = 180 + phase_at_crossing
+let unity_mhz = crossing / 1e6
+let dc_gain_db = loop_db[0]
+echo "phase_margin_deg = $&phase_margin_deg"
+echo "unity_gain_mhz = $&unity_mhz"
+echo "loop_gain_db = $&dc_gain_db"
+
+* follower error over the pump compliance range, pump idle
+let top = supply - 0.4
+dc vinput 0.4 $&top 0.01
+let follower_error = abs(v(xpump.dummy) - v(vctrl))
+let follower_error_mv = vecmax(follower_error) * 1000
+echo "follower_error_mv = $&follower_error_mv"
+rusage
+.endc
+
+.end

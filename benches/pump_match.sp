@@ -1,0 +1,250 @@
+Pump match and PFD overlap at the lock vctrl
+.include spice/vcdl.spice
+.include spice/charge_pump.spice
+.options method=trap bypass=1
+.csparam supply={vdd}
+
+* sampler input device, idle through the run
+.subckt sampler_input in vss
+xgate vss in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sampler wire estimate until layout replaces it
+cwire in vss 2f
+.ends sampler_input
+
+* supply and line control
+vsupply vdd 0 {vdd}
+vline line_control 0 {vdd/2}
+
+* reference through a kit buffer
+vreference reference 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
+xref_driver reference 0 0 vdd vdd clk_ref sky130_fd_sc_hd__buf_4
+
+* delay line with its real loads
+xline clk_ref line_control vbn vbp start_d0 start_db0 start_d1 start_db1 start_d2 start_db2 start_d3
++ start_db3 start_d4 start_db4 start_d5 start_db5 start_d6 start_db6 start_d7 start_db7 start_d8
++ start_db8 start_d9 start_db9 start_d10 start_db10 start_d11 start_db11 start_d12 start_db12
++ start_d13 start_db13 start_d14 start_db14 start_d15 start_db15 stop_d0 stop_db0 stop_d1 stop_db1
++ stop_d2 stop_db2 stop_d3 stop_db3 stop_d4 stop_db4 stop_d5 stop_db5 stop_d6 stop_db6 stop_d7
++ stop_db7 stop_d8 stop_db8 stop_d9 stop_db9 stop_d10 stop_db10 stop_d11 stop_db11 stop_d12 stop_db12
++ stop_d13 stop_db13 stop_d14 stop_db14 stop_d15 stop_db15 pfd_ref pfd_fb clk0 clk8 vdd 0 vcdl
+xload_start_d0 start_d0 0 sampler_input
+xload_start_db0 start_db0 0 sampler_input
+xload_start_d1 start_d1 0 sampler_input
+xload_start_db1 start_db1 0 sampler_input
+xload_start_d2 start_d2 0 sampler_input
+xload_start_db2 start_db2 0 sampler_input
+xload_start_d3 start_d3 0 sampler_input
+xload_start_db3 start_db3 0 sampler_input
+xload_start_d4 start_d4 0 sampler_input
+xload_start_db4 start_db4 0 sampler_input
+xload_start_d5 start_d5 0 sampler_input
+xload_start_db5 start_db5 0 sampler_input
+xload_start_d6 start_d6 0 sampler_input
+xload_start_db6 start_db6 0 sampler_input
+xload_start_d7 start_d7 0 sampler_input
+xload_start_db7 start_db7 0 sampler_input
+xload_start_d8 start_d8 0 sampler_input
+xload_start_db8 start_db8 0 sampler_input
+xload_start_d9 start_d9 0 sampler_input
+xload_start_db9 start_db9 0 sampler_input
+xload_start_d10 start_d10 0 sampler_input
+xload_start_db10 start_db10 0 sampler_input
+xload_start_d11 start_d11 0 sampler_input
+xload_start_db11 start_db11 0 sampler_input
+xload_start_d12 start_d12 0 sampler_input
+xload_start_db12 start_db12 0 sampler_input
+xload_start_d13 start_d13 0 sampler_input
+xload_start_db13 start_db13 0 sampler_input
+xload_start_d14 start_d14 0 sampler_input
+xload_start_db14 start_db14 0 sampler_input
+xload_start_d15 start_d15 0 sampler_input
+xload_start_db15 start_db15 0 sampler_input
+xload_stop_d0 stop_d0 0 sampler_input
+xload_stop_db0 stop_db0 0 sampler_input
+xload_stop_d1 stop_d1 0 sampler_input
+xload_stop_db1 stop_db1 0 sampler_input
+xload_stop_d2 stop_d2 0 sampler_input
+xload_stop_db2 stop_db2 0 sampler_input
+xload_stop_d3 stop_d3 0 sampler_input
+xload_stop_db3 stop_db3 0 sampler_input
+xload_stop_d4 stop_d4 0 sampler_input
+xload_stop_db4 stop_db4 0 sampler_input
+xload_stop_d5 stop_d5 0 sampler_input
+xload_stop_db5 stop_db5 0 sampler_input
+xload_stop_d6 stop_d6 0 sampler_input
+xload_stop_db6 stop_db6 0 sampler_input
+xload_stop_d7 stop_d7 0 sampler_input
+xload_stop_db7 stop_db7 0 sampler_input
+xload_stop_d8 stop_d8 0 sampler_input
+xload_stop_db8 stop_db8 0 sampler_input
+xload_stop_d9 stop_d9 0 sampler_input
+xload_stop_db9 stop_db9 0 sampler_input
+xload_stop_d10 stop_d10 0 sampler_input
+xload_stop_db10 stop_db10 0 sampler_input
+xload_stop_d11 stop_d11 0 sampler_input
+xload_stop_db11 stop_db11 0 sampler_input
+xload_stop_d12 stop_d12 0 sampler_input
+xload_stop_db12 stop_db12 0 sampler_input
+xload_stop_d13 stop_d13 0 sampler_input
+xload_stop_db13 stop_db13 0 sampler_input
+xload_stop_d14 stop_d14 0 sampler_input
+xload_stop_db14 stop_db14 0 sampler_input
+xload_stop_d15 stop_d15 0 sampler_input
+xload_stop_db15 stop_db15 0 sampler_input
+cclock0 clk0 0 50f
+cclock8 clk8 0 50f
+
+* reset released early through a kit buffer
+vreset reset 0 pwl(0 0 2n 0 2.1n {vdd})
+xreset_driver reset 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
+
+* detector driving the pump, edges from the line at lock
+xpfd pfd_ref pfd_fb clk8 rst_n up upb dn dnb vdd 0 pfd
+xpump up upb dn dnb rst_n vbn vbp vctrl vdd 0 charge_pump
+vcontrol vctrl 0 {vdd/2}
+* switch-drive wire estimates until layout replaces them
+cup up 0 5f
+cupb upb 0 5f
+cdn dn 0 5f
+cdnb dnb 0 5f
+
+* pumps held up and held down, each into its own vctrl source
+vhigh high 0 {vdd}
+xpump_up high 0 0 high high vbn vbp up_control vdd 0 charge_pump
+vup_control up_control 0 {vdd/2}
+xpump_dn 0 high high 0 high vbn vbp dn_control vdd 0 charge_pump
+vdn_control dn_control 0 {vdd/2}
+
+* loop capacitor on a ramp, to read its value
+vramp ramp 0 pwl(0 0 10n 0 30n 2)
+xcap_probe ramp 0 loop_cap
+
+.control
+save i(vramp) v(xline.t0) v(xline.t16) v(upb) v(dn) i(vup_control) i(vdn_control) i(vcontrol)
+* bisect vctrl for a line delay of one period
+let half = supply / 2
+let period = 5n
+let lock = 0
+let delay_low = 0
+let delay_high = 0
+let kd_ns_per_v = 0
+let slow = 0.4
+let fast = supply - 0.1
+let middle = 0
+let start = 0
+let arrival = 0
+let side = 0
+let probe = 0
+let step = 0
+while step < 8
+  let middle = (slow + fast) / 2
+  alter vline dc = $&middle
+  tran 50p 26n
+  let start = -1
+  let arrival = -1
+  meas tran start when v(xline.t0)=$&half rise=2
+  meas tran arrival when v(xline.t16)=$&half rise=2
+  if start < 0
+    echo "Error: t0 edge not measured"
+    quit 1
+  end
+  let delay_ns = (arrival - start) * 1e9
+  echo "bisection at $&middle V, line delay $&delay_ns ns"
+  if arrival > 0 & arrival - start < period
+    let fast = middle
+  else
+    let slow = middle
+  end
+  let step = step + 1
+end
+let lock = (slow + fast) / 2
+if lock < 0.41 | lock > supply - 0.11
+  echo "Error: no lock vctrl between 0.4 V and vdd - 0.1 V"
+  quit 1
+end
+echo "lock_vctrl_v = $&lock"
+
+* delay slope around the lock vctrl
+let side = 0
+while side < 2
+  let probe = lock - 0.01 + 0.02 * side
+  alter vline dc = $&probe
+  tran 50p 26n
+  let start = -1
+  let arrival = -1
+  meas tran start when v(xline.t0)=$&half rise=2
+  meas tran arrival when v(xline.t16)=$&half rise=2
+  if start < 0 | arrival < 0
+    echo "Error: delay near lock not measured"
+    quit 1
+  end
+  if side = 0
+    let delay_low = arrival - start
+  else
+    let delay_high = arrival - start
+  end
+  let side = side + 1
+end
+let kd_ns_per_v = (delay_low - delay_high) / 0.02 * 1e9
+echo "kd_ns_per_v = $&kd_ns_per_v"
+
+* overlap of up and dn at lock, then the held currents
+alter vline dc = $&lock
+alter vcontrol dc = $&lock
+alter vup_control dc = $&lock
+alter vdn_control dc = $&lock
+tran 50p 40n
+* Both currents reach vctrl while upb is low and dn is high.
+let up_start = -1
+let up_end = -1
+let dn_start = -1
+let dn_end = -1
+meas tran up_start when v(upb)=$&half fall=5
+meas tran dn_start when v(dn)=$&half rise=5
+let later_start = up_start
+if dn_start > up_start
+  let later_start = dn_start
+end
+meas tran up_end when v(upb)=$&half rise=1 td=$&later_start
+meas tran dn_end when v(dn)=$&half fall=1 td=$&later_start
+if up_start < 0 | dn_start < 0 | up_end < 0 | dn_end < 0
+  echo "Error: up or dn pulse not measured"
+  quit 1
+end
+let earlier_end = up_end
+if dn_end < up_end
+  let earlier_end = dn_end
+end
+let overlap_ps = (earlier_end - later_start) * 1e12
+echo "overlap_ps = $&overlap_ps"
+
+* held currents, positive into the source
+let up_current = 0
+let dn_current = 0
+meas tran up_current avg i(vup_control) from=30n to=40n
+meas tran dn_current avg i(vdn_control) from=30n to=40n
+if up_current <= 0 | dn_current >= 0
+  echo "Error: held pump currents not measured or of the wrong sign"
+  quit 1
+end
+let icp = (up_current - dn_current) / 2
+let icp_ua = icp * 1e6
+let mismatch_pct = 100 * abs(up_current + dn_current) / icp
+echo "icp_ua = $&icp_ua"
+echo "mismatch_pct = $&mismatch_pct"
+
+* loop capacitor from its current on a 0.1 V/ns ramp
+let capacitor_current = 0
+meas tran capacitor_current avg i(vramp) from=12n to=20n
+if capacitor_current >= 0
+  echo "Error: loop capacitor current not measured"
+  quit 1
+end
+let loop_cap_pf = -capacitor_current / 1e8 * 1e12
+let gain_per_cycle = kd_ns_per_v * 1e-9 * icp / (loop_cap_pf * 1e-12)
+echo "loop_cap_pf = $&loop_cap_pf"
+echo "gain_per_cycle = $&gain_per_cycle"
+rusage
+.endc
+
+.end

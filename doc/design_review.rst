@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only
+the requirements and the plan. Each finding below was worked as a concrete case by hand. The
+table gives the failing case, its severity, the fix that the design carries, and the test or run
+that covers it. A covering run that is not built yet is marked pending, and the same item stands
+in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Both pump currents flow for the whole PFD overlap, about 0.9 ns at ss_1v62_m40 with kit
+       cells in the reset path, so 5% pump mismatch moves the lock point by 45 ps. A
+       source-switched pump adds about 110 ps of tail current.
+     - serious
+     - Custom PFD reset path with at most 250 ps of overlap at ss. Current-steering pump whose
+       sources never switch off, the idle current going into a dummy node that pump_buffer holds
+       at vctrl.
+     - ``dll_lock.last_tap_error_ps`` at every corner, ``pump_match`` (overlap and mismatch,
+       printed at every corner), ``pump_buffer.phase_margin_deg``
+   * - DR-2
+     - With the slow-corner range set at vctrl = vdd, the line locks near vdd at ss, leaving
+       0.14 to 0.24 V for the up source. A 20% current error then costs about 55 ps.
+     - serious
+     - Second ss target of at most 4.5 ns at vctrl = vdd - 0.4 V, with wire estimates.
+     - ``vcdl_range.delay_vdd_m04_ns`` (stretch row at every corner), ``dll_lock`` vctrl at lock
+   * - DR-3
+     - A resistor-referenced pump spreads the loop gain by about 10 across corners. Held at 0.5
+       at ff, ss locks in 131 cycles.
+     - serious
+     - Pump currents copied from the cells' starving current plus a small resistor floor, so
+       the gain follows gm/I alone. Gain 0.1 to 0.5 at every corner.
+     - ``dll_lock.lock_cycles`` at every corner
+   * - DR-4
+     - A single start gate on the reference misses the next t0 edge at ss with a 4.6 ns
+       extracted line, so the PFD pairs t16 of edge k with t0 of edge k+2 and drives the line
+       toward two periods. A short rst_n pulse fails the same way.
+     - serious
+     - Both PFD inputs closed in reset and opened together by two flip-flops clocked by t8.
+     - ``dll_lock`` at every corner, with rst_n released at the worst phase and a short rst_n
+       pulse after lock (``relock_cycles``)
+   * - DR-5
+     - The model's thresholds were compared with the thresholds that fed it, so the figure was
+       zero by construction and a swapped pair of STOP taps could not move it.
+     - serious
+     - Model parameters from block runs. Reference thresholds found in the circuit as wired.
+     - ``model.threshold_error_max_lsb`` and its planted fault (pending, the model is not built)
+   * - DR-6
+     - A counter that saturates at 64 cannot see the 65th edge. Nstart 10 with STOP at 398 ns
+       gave 1019 without overflow, and with no STOP the conversion never ended.
+     - serious
+     - Count 0 to 64 with a sticky bit past 64. Overflow from the resolved STOP index, or when no
+       STOP arrives by the 65th edge plus the synchroniser latency.
+     - Control testbench cases at both ends, ``convert`` with its 330 ns interval
+   * - DR-7
+     - A tied START and STOP just after a t0 edge gave STOP the earlier index, so STOP was
+       discarded and the conversion ended in overflow instead of code 0.
+     - serious
+     - Decide by the signed code. Signed codes -16 to -1 give code 0, and STOP is discarded only
+       below -16.
+     - Control testbench tied pairs at every phase, ``convert`` with its zero interval
+   * - DR-8
+     - The converter benches did not fit their CPU budget, and a sweep with fewer cycles than
+       the dead time could lose steps and still pass on half the data.
+     - serious
+     - Cost calibrated at about 20 CPU-minutes per simulated microsecond. Cap of 35 CPU-minutes
+       a run and 90 minutes for CI. A step with no valid counts as 1024 LSB of error.
+     - ``code_error_max_lsb`` of both sweeps, the CPU time of each bench in the README
+   * - DR-9
+     - Only 34 of the 51 tap buffers were placed, so t16 carried a quarter less load than t15
+       and t8 one buffer more.
+     - minor
+     - Three identical buffers on every tap inside vcdl, the PFD and logic clocks fed from the
+       third buffers.
+     - ``dll_lock.step_spread_ps``, ``taps_mc``
+   * - DR-10
+     - The tap buffers were budgeted at 0.5 mW where C V^2 f and short-circuit current give
+       about 1.0 mW.
+     - minor
+     - Buffers budgeted at 1.0 mW, transistor total 2.1 mW, 2.4 mW with the logic.
+     - ``power``
+   * - DR-11
+     - The tap-step row was read as running at every corner.
+     - refuted
+     - None. A row with samples and no corner list runs at typical only, and the ff corner's
+       mismatch is still seen by the model's five seeds there.
+     - ``taps_mc`` at tt, ``model`` at ff (pending)
+
+Second review
+-------------
+
+A second reading of the plan and the specification found the cases below. Nothing was
+simulated for them at the time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-12
+     - The control flow timed setup with the hot slow Liberty (ss_100C_1v60), while SKY130 at
+       1.6 V is slowest cold. A path that closes at 100 C can miss at -40 C and 1.62 V, and no
+       converter bench sees gate delays.
+     - serious
+     - The flow's slow corner must use ss_n40C_1v60, or both slow temperatures with the worse
+       slack reported in ``ctrl_setup``.
+     - ``ctrl_flow`` (pending, the flow is not built)
+   * - DR-13
+     - The third buffer of t0 fed both the PFD reference and clk0, which leaves the core for the
+       control's clock tree and the user. 50 fF of clock wiring on a 1 kohm buffer delays the
+       PFD reference by about 35 ps and the loop locks t16 that far beyond one period.
+     - serious
+     - clk0 and clk8 come from a clock inverter on the third buffer's complement output, and
+       every tap carries the same inverter, so the PFD inputs never see the clock load. The
+       datasheet's maximum clock load is 50 fF.
+     - ``dll_lock`` with 50 fF on clk0 and clk8
+   * - DR-14
+     - The power row measured the transistor circuit alone against the whole 3 mW, leaving the
+       control's 0.3 mW outside the limit.
+     - serious
+     - ``power.total_mw`` adds the control power from the routed flow's report at typical,
+       200 MHz and the same activity, and the bench fails when that report is missing.
+     - ``power`` (pending until the flow's report exists)
