@@ -107,7 +107,7 @@ yet, so every figure is from the schematic.
      - Source
    * - Largest code error, intervals 0 to 330 ns
      - 1.5 LSB
-     - 0.50
+     - 0.48
      -
      -
      - convert, schematic
@@ -154,8 +154,8 @@ yet, so every figure is from the schematic.
      -
      - power, schematic; the control's power from its routed flow is not yet available
 
-The figures come from development runs of ``signoff sim`` on 2026-12-19, and the CI run of the
-same commit repeats them. The model rows (DNL, INL and the threshold agreement), the jitter
+The figures come from the CI run of commit ed02e7a on 2026-12-19, which ran ``signoff run`` on
+every row at its corners. The model rows (DNL, INL and the threshold agreement), the jitter
 estimate and the control's flow are not built yet. The clock outputs clk0 and clk8 are specified
 for at most 50 fF of load each, the load that the lock bench applies.
 

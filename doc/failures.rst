@@ -18,6 +18,13 @@ Whole-converter runs three times slower than calibrated
    typical conversion bench gave the same five codes (0, 4, 503, 1019 and 1023 with overflow)
    at the default tolerance and at 1e-13 C.
 
+STOP sweep out of order at ss, still open
+   At ss_1v62_m40 the STOP sweep gave four steps out of order and never gave fine code 14, while
+   the START sweep at the same corner and both sweeps at tt and ff were clean. In every slot of
+   the STOP sweep the START interpolator has fired 0.8 to 5.6 ns before STOP samples the taps,
+   and the codes of both sweeps at ss sit up to 0.95 LSB above interval/LSB against 0.6 at tt.
+   The cause has not been traced yet. The rows stand in ``signoff/pending`` with their figures.
+
 Delay line
 ----------
 

@@ -25,37 +25,38 @@ The code is `clamp(16 * Ncoarse - Nstart + Nstop, 0, 1023)`. The datasheet in
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no layout is extracted yet),
-made by development runs of `signoff sim` on the benches of the commit that added the
-converter (2026-12-19). The CI run of that commit repeats every one of them. CPU is ngspice's own analysis time of one run. `signoff/pending`
-lists what is not met or not built, and CI prints it.
+Every figure below is from the schematic with estimated wire loads, since no layout is extracted
+yet. They were made by the CI run of commit ed02e7a on 2026-12-19 (`bash .ci/run` on a clean
+clone, `signoff run signoff/tdc.toml`), which ended in SIGNOFF OPEN with 10 of 20 rows met and
+took 42 minutes on 8 cores. CPU is ngspice's own analysis time of one run at that corner.
+`signoff/pending` lists what is not met or not built, and CI prints it.
 
 | Row | Figure | Limit | tt | ss_1v62_m40 | ff_1v98_85 | CPU per run |
 |---|---|---|---|---|---|---|
-| conversion_typical | convert.code_error_max_lsb | 1.5 LSB | 0.50 | | | about 25 min |
-| start_sweep_monotonic | sweep_start.nonmonotonic_steps | 0 | 0 | 0 | 0 | about 27 min |
+| conversion_typical | convert.code_error_max_lsb | 1.5 LSB | 0.48 | | | 25.0 min |
+| start_sweep_monotonic | sweep_start.nonmonotonic_steps | 0 | 0 | 0 | 0 | 27.9 to 28.4 min |
 | start_sweep_codes | sweep_start.missing_fine_codes | 0 | 0 | 0 | 0 | |
 | start_sweep_error | sweep_start.code_error_max_lsb | 1.5 LSB | 0.59 | 0.94 | 0.92 | |
-| stop_sweep_monotonic | sweep_stop.nonmonotonic_steps | 0 | 0 | **4, pending** | 0 | 27 min |
+| stop_sweep_monotonic | sweep_stop.nonmonotonic_steps | 0 | 0 | **4, pending** | 0 | 27.6 to 28.7 min |
 | stop_sweep_codes | sweep_stop.missing_fine_codes | 0 | 0 | **1, pending** | 0 | |
 | stop_sweep_error | sweep_stop.code_error_max_lsb | 1.5 LSB | 0.57 | 0.95 | 0.94 | |
-| power | power.total_mw | 3.0 mW | pending: transistor circuit 1.82 mW, control not yet routed | | | 24 min |
-| lock_cycles | dll_lock.lock_cycles | 100 | 88 | 66 | 92 | 12 to 14 min |
+| power | power.total_mw | 3.0 mW | pending (transistor circuit 1.82 mW, control not yet routed) | | | 23.9 min |
+| lock_cycles | dll_lock.lock_cycles | 100 | 88 | 66 | 92 | 13.5 to 14.2 min |
 | lock_error | dll_lock.last_tap_error_ps | 15 ps | 5.6 | 5.8 | 13.6 | |
-| pump_buffer_stability | pump_buffer.phase_margin_deg | 60 deg | 83.2 | 86.4 | 83.2 | under 2 min |
-| tap_step_mismatch | taps_mc.step_std_ps, mean of 20 seeds | 12.5 ps | 5.64 | | | 1.8 min |
+| pump_buffer_stability | pump_buffer.phase_margin_deg | 60 deg | 83.2 | 86.4 | 83.2 | 1.9 to 2.3 min |
+| tap_step_mismatch | taps_mc.step_std_ps, mean of 20 seeds | 12.5 ps | 5.64 | | | 1.7 to 2.3 min |
 | ctrl_reset | ctrl_reset.unknown_outputs | 0 | 0 | | | seconds |
-| line_delay_fast_end (stretch) | vcdl_range.delay_vdd_ns | 4.0 ns | 2.30 | 3.50 | 1.78 | 1.1 min |
+| line_delay_fast_end (stretch) | vcdl_range.delay_vdd_ns | 4.0 ns | 2.30 | 3.50 | 1.78 | 0.9 to 1.3 min |
 | line_delay_lock_headroom (stretch) | vcdl_range.delay_vdd_m04_ns | 4.5 ns | 2.35 | 3.59 | 1.81 | |
 | line_delay_slow_end (stretch) | vcdl_range.delay_0v4_ns | at least 6.5 ns | 10.2 | 15.5 | 9.24 | |
-| pfd_overlap (stretch) | pump_match.overlap_ps | 250 ps | 235 | **387** | 160 | under 3 min |
+| pfd_overlap (stretch) | pump_match.overlap_ps | 250 ps | 235 | **387** | 160 | 2.8 to 3.1 min |
 | pump_mismatch (stretch) | pump_match.mismatch_pct | 2% | 0.17 | 0.21 | 0.30 | |
-| model rows, ctrl_bench, ctrl_flow rows | | | not built, pending | | | |
+| model rows, ctrl_bench, ctrl_flow rows, jitter | | | not built, pending | | | |
 
 The typical conversion bench converts 0, 1.1, 157.3 and 318.4 ns to codes 0, 4, 503 and 1019,
-and a 330 ns interval to 1023 with overflow. The sweeps give codes that sit 0.07 to 0.6 LSB above
-interval/LSB at tt and up to 0.95 LSB above at ss and ff, so a START-to-STOP offset of about
-0.3 LSB remains to be traced.
+and a 330 ns interval to 1023 with overflow. The sweeps give codes 0.07 to 0.6 LSB above
+interval/LSB at tt and up to 0.95 LSB above at ss and ff. The STOP sweep at ss steps back by one
+code at four places and never gives fine code 14, which is not traced yet.
 
 ## Design notes
 
