@@ -15,7 +15,7 @@ build:
 # Run the typical conversion bench and print its codes
 demo: build
 	signoff sim signoff/tdc.toml convert --corner tt
-	@grep '^conversion ' $(BUILD)/signoff/tdc.sim.convert/spec/convert/tt/run.log || true
+	@grep '^conversion ' $(BUILD)/signoff/tdc.sim.convert/spec/convert/tt/post.log
 
 # Run the project's tests, then sign-off on every configuration
 test: build
