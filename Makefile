@@ -4,12 +4,12 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all build demo test pytest ctrl-test signoff tables clean
+.PHONY: all build demo test pytest ctrl-test signoff crossed tables layout clean
 
 all: build
 
-# Compile the control for co-simulation
-build:
+# Compile the control for co-simulation and draw the core
+build: layout
 	$(MAKE) --no-print-directory -C tests/ctrl cosim
 
 # Run the typical conversion bench and print its codes
@@ -17,16 +17,19 @@ demo: build
 	signoff sim signoff/tdc.toml convert --corner tt
 	@grep '^conversion ' $(BUILD)/signoff/tdc.sim.convert/spec/convert/tt/post.log
 
-# Run the project's tests, then sign-off on every configuration
+# Run the project's tests and sign-off on every configuration
+# The converter's configuration takes seven cores and the drawn blocks' configurations one, in turn.
 test: build
 	@mkdir -p $(BUILD)
 	@status=0; \
-	( for config in $(CONFIGS); do signoff run $$config || exit 1; done ) > $(BUILD)/signoff.log 2>&1 & signoff_pid=$$!; \
-	echo "== signoff run started in the background, log in $(BUILD)/signoff.log"; \
+	signoff run -j 7 signoff/tdc.toml > $(BUILD)/signoff-tdc.log 2>&1 & tdc_pid=$$!; \
+	( failed=0; for config in $(filter-out signoff/tdc.toml,$(CONFIGS)); do signoff run -j 1 $$config || failed=1; done; exit $$failed ) > $(BUILD)/signoff-blocks.log 2>&1 & blocks_pid=$$!; \
+	echo "== signoff runs started in the background, logs in $(BUILD)/signoff-*.log"; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory ctrl-test || status=1; \
-	wait $$signoff_pid || status=1; \
-	cat $(BUILD)/signoff.log; \
+	wait $$blocks_pid || status=1; \
+	wait $$tdc_pid || status=1; \
+	cat $(BUILD)/signoff-blocks.log $(BUILD)/signoff-tdc.log; \
 	exit $$status
 
 pytest:
@@ -36,13 +39,21 @@ ctrl-test:
 	$(PYTHON) tests/ctrl/run.py
 	$(MAKE) --no-print-directory -C tests/ctrl synth
 
-signoff:
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+signoff: build
+	failed=0; for config in $(CONFIGS); do signoff run $$config || failed=1; done; exit $$failed
+
+# Run each block's shortest bench at the crossed corners, outside CI
+crossed: build
+	signoff run corners/crossed.toml
 
 # Regenerate the sizing tables
 tables:
 	$(PYTHON) sizing/gm_id.py
 	$(PYTHON) sizing/cell_delay.py
+
+# Draw the core blocks' layouts
+layout:
+	$(PYTHON) layout/draw.py --out $(BUILD)/layout
 
 clean:
 	rm -rf $(BUILD)

@@ -1,28 +1,32 @@
 Sentap conversions across the range
 .include benches/converter.inc
-* Set the charge tolerance, because the co-simulation's XSPICE instances otherwise
-* triple the time points against the plain benches for the same circuit.
-.options method=trap bypass=1 klu chgtol=1e-13
+.include benches/converter_options.inc
 
 * events
-* Intervals of 0, 1.1, 157.3 and 318.4 ns, then 330 ns, which must overflow.
-.param release=10n
-vstart start_source 0 pwl(0 0 702.3n 0 702.4n {vdd} 712.3n {vdd} 712.4n 0
-+ 753.7n 0 753.8n {vdd} 763.7n {vdd} 763.8n 0
-+ 801.9n 0 802n {vdd} 811.9n {vdd} 812n 0
-+ 1004.1n 0 1004.2n {vdd} 1014.1n {vdd} 1014.2n 0
-+ 1362.2n 0 1362.3n {vdd} 1372.2n {vdd} 1372.3n 0)
-vstop stop_source 0 pwl(0 0 702.3n 0 702.4n {vdd} 712.3n {vdd} 712.4n 0
-+ 754.8n 0 754.9n {vdd} 764.8n {vdd} 764.9n 0
-+ 959.2n 0 959.3n {vdd} 969.2n {vdd} 969.3n 0
-+ 1322.5n 0 1322.6n {vdd} 1332.5n {vdd} 1332.6n 0
-+ 1692.2n 0 1692.3n {vdd} 1702.2n {vdd} 1702.3n 0)
+* Intervals of 0, 1.1, 157.3 and 318.4 ns, then 330 ns, which must overflow. Each START keeps
+* the phase against the reference that it had in the first version of this bench, and each
+* conversion starts about seven periods after the last one ended.
+.param s1={first+2.3n} s2={first+38.7n} s3={first+71.9n} s4={first+264.1n} s5={first+617.2n}
+vstart start_source 0 pwl(0 0 {s1} 0 {s1+0.1n} {vdd} {s1+10n} {vdd} {s1+10.1n} 0
++ {s2} 0 {s2+0.1n} {vdd} {s2+10n} {vdd} {s2+10.1n} 0
++ {s3} 0 {s3+0.1n} {vdd} {s3+10n} {vdd} {s3+10.1n} 0
++ {s4} 0 {s4+0.1n} {vdd} {s4+10n} {vdd} {s4+10.1n} 0
++ {s5} 0 {s5+0.1n} {vdd} {s5+10n} {vdd} {s5+10.1n} 0)
+.param p1={s1} p2={s2+1.1n} p3={s3+157.3n} p4={s4+318.4n} p5={s5+330n}
+vstop stop_source 0 pwl(0 0 {p1} 0 {p1+0.1n} {vdd} {p1+10n} {vdd} {p1+10.1n} 0
++ {p2} 0 {p2+0.1n} {vdd} {p2+10n} {vdd} {p2+10.1n} 0
++ {p3} 0 {p3+0.1n} {vdd} {p3+10n} {vdd} {p3+10.1n} 0
++ {p4} 0 {p4+0.1n} {vdd} {p4+10n} {vdd} {p4+10.1n} 0
++ {p5} 0 {p5+0.1n} {vdd} {p5+10n} {vdd} {p5+10.1n} 0)
 
-.tran 100p 1750n
+.tran 100p {p5+57.8n}
 .control
 save v(start) v(stop) v(valid) v(overflow) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
+save v(xcore.xdll.xline.t0) v(xcore.xdll.xline.t16)
 run
 rusage everything
 wrdata codes.txt v(start) v(stop) v(valid) v(overflow) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
+set wr_singlescale
+wrdata taps.txt v(xcore.xdll.xline.t0) v(xcore.xdll.xline.t16)
 .endc
 .end

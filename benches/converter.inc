@@ -16,6 +16,9 @@ vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 2.4n 5n)
 xclock_driver clock_source 0 0 vdrive vdrive clk_ref sky130_fd_sc_hd__buf_4
 
 * reset, released after two reference cycles
+* The control raises ready on the 64th clk0 edge after rst_n rises, so the first conversion slot
+* starts three periods later.
+.param release=10n ready_edges=64 first={release + (ready_edges + 3) * 5n}
 vreset reset_source 0 pwl(0 0 {release} 0 {release+100p} {vdd})
 xreset_driver reset_source 0 0 vdrive vdrive rst_n sky130_fd_sc_hd__buf_2
 

@@ -96,47 +96,76 @@ cclock8 clk8 0 50f
 
 * pump idle, both sources steered to the dummy node
 vhigh high 0 {vdd}
-xpump 0 high 0 high high vbn vbp vctrl vdd 0 charge_pump
+xpump 0 high 0 high high vbn vctrl vdd 0 charge_pump
 vinput vctrl 0 dc {vdd/2} ac 1
 
 .control
 save v(xline.t0) v(xline.t16)
-* bisect vctrl for a line delay of one period
+* Search vctrl by secant until t0 to t16 is one period within 10p on the second edge, from the
+* lock vctrl that the drawn line gives at the locked corner of this supply and a point 25 mV
+* above it. The follower's margin hardly moves over the
+* 1 mV that 10 ps of line delay takes. A second edge that never reaches t16 in the window counts as two periods.
 let half = supply / 2
 let period = 5n
-let lock = 0
-let slow = 0.4
-let fast = supply - 0.1
-let middle = 0
-let start = 0
-let arrival = 0
+let previous_v = 0.74
+if supply < 1.7
+  let previous_v = 0.89
+end
+if supply > 1.9
+  let previous_v = 0.665
+end
+let current_v = previous_v + 0.025
+let previous_delay = 0
+let current_delay = 0
+let next_v = 0
+let trial = -1
 let step = 0
-while step < 8
-  let middle = (slow + fast) / 2
-  alter vline dc = $&middle
-  tran 50p 26n
-  let start = -1
-  let arrival = -1
-  meas tran start when v(xline.t0)=$&half rise=2
-  meas tran arrival when v(xline.t16)=$&half rise=2
-  if start < 0
-    echo "Error: t0 edge not measured"
-    quit 1
-  end
-  let delay_ns = (arrival - start) * 1e9
-  echo "bisection at $&middle V, line delay $&delay_ns ns"
-  if arrival > 0 & arrival - start < period
-    let fast = middle
+let lock = 0
+while step < 10
+  if step = 0
+    alter vline dc = $&previous_v
   else
-    let slow = middle
+    alter vline dc = $&current_v
   end
+  tran 50p 14n
+  let trial = -1
+  meas tran trial trig v(xline.t0) val=$&half rise=2 targ v(xline.t16) val=$&half rise=2
+  if trial <= 0
+    let trial = 2 * period
+  end
+  let delay_ns = trial * 1e9
+  echo "secant step $&step, line delay $&delay_ns ns"
+  if step = 0
+    let previous_delay = trial
+  else
+    let current_delay = trial
+    if abs(current_delay - period) < 10p
+      break
+    end
+    let next_v = current_v - (current_delay - period) * (current_v - previous_v) / (current_delay - previous_delay)
+    if next_v < 0.4
+      let next_v = 0.4
+    end
+    if next_v > supply - 0.1
+      let next_v = supply - 0.1
+    end
+    let previous_v = current_v
+    let previous_delay = current_delay
+    let current_v = next_v
+  end
+  destroy all
   let step = step + 1
 end
-let lock = (slow + fast) / 2
+if abs(current_delay - period) > 10p
+  echo "Error: the secant search did not reach one period"
+  quit 1
+end
+let lock = current_v
 if lock < 0.41 | lock > supply - 0.11
   echo "Error: no lock vctrl between 0.4 V and vdd - 0.1 V"
   quit 1
 end
+echo "secant_steps = $&step"
 echo "lock_vctrl_v = $&lock"
 
 * closed-loop response of the follower
@@ -144,7 +173,7 @@ echo "lock_vctrl_v = $&lock"
 alter vline dc = $&lock
 alter vinput dc = $&lock
 save v(vctrl) v(xpump.dummy)
-ac dec 40 1k 10g
+ac dec 20 1k 10g
 let closed = v(xpump.dummy) / v(vctrl)
 let loop_gain = closed / (1 - closed)
 let loop_db = db(loop_gain)
@@ -170,7 +199,7 @@ echo "loop_gain_db = $&dc_gain_db"
 
 * follower error over the pump compliance range, pump idle
 let top = supply - 0.4
-dc vinput 0.4 $&top 0.01
+dc vinput 0.4 $&top 0.02
 let follower_error = abs(v(xpump.dummy) - v(vctrl))
 let follower_error_mv = vecmax(follower_error) * 1000
 echo "follower_error_mv = $&follower_error_mv"

@@ -1,6 +1,7 @@
 Pump match and PFD overlap at the lock vctrl
 .include spice/vcdl.spice
 .include spice/charge_pump.spice
+.include spice/loop_cap.spice
 .options method=trap bypass=1
 .csparam supply={vdd}
 
@@ -100,7 +101,7 @@ xreset_driver reset 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 
 * detector driving the pump, edges from the line at lock
 xpfd pfd_ref pfd_fb clk8 rst_n up upb dn dnb vdd 0 pfd
-xpump up upb dn dnb rst_n vbn vbp vctrl vdd 0 charge_pump
+xpump up upb dn dnb rst_n vbn vctrl vdd 0 charge_pump
 vcontrol vctrl 0 {vdd/2}
 * switch-drive wire estimates until layout replaces them
 cup up 0 5f
@@ -108,60 +109,95 @@ cupb upb 0 5f
 cdn dn 0 5f
 cdnb dnb 0 5f
 
-* pumps held up and held down, each into its own vctrl source
+* one pump held up, then held down, into its own vctrl source
+* Take both currents from one instance, so that under mismatch the figure is this pump's own
+* up/down mismatch and not the difference between the reference mirrors of two pumps.
 vhigh high 0 {vdd}
-xpump_up high 0 0 high high vbn vbp up_control vdd 0 charge_pump
-vup_control up_control 0 {vdd/2}
-xpump_dn 0 high high 0 high vbn vbp dn_control vdd 0 charge_pump
-vdn_control dn_control 0 {vdd/2}
+vheld_up held_up 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
+vheld_upb held_upb 0 pwl(0 0 40n 0 40.1n {vdd})
+vheld_dn held_dn 0 pwl(0 0 40n 0 40.1n {vdd})
+vheld_dnb held_dnb 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
+xpump_held held_up held_upb held_dn held_dnb high vbn held_control vdd 0 charge_pump
+vheld_control held_control 0 {vdd/2}
 
 * loop capacitor on a ramp, to read its value
 vramp ramp 0 pwl(0 0 10n 0 30n 2)
 xcap_probe ramp 0 loop_cap
 
 .control
-save i(vramp) v(xline.t0) v(xline.t16) v(upb) v(dn) i(vup_control) i(vdn_control) i(vcontrol)
-* bisect vctrl for a line delay of one period
+set num_threads=1
+save i(vramp) v(xline.t0) v(xline.t16) v(upb) v(dn) i(vheld_control) i(vcontrol)
+* Search vctrl by secant until t0 to t16 is one period within 2p on the second edge, from the
+* lock vctrl that the drawn line gives at the locked corner of this supply and a point 25 mV
+* above it. A second edge that never reaches t16 in the window counts as two periods.
 let half = supply / 2
 let period = 5n
+let previous_v = 0.74
+if supply < 1.7
+  let previous_v = 0.89
+end
+if supply > 1.9
+  let previous_v = 0.665
+end
+let current_v = previous_v + 0.025
+let previous_delay = 0
+let current_delay = 0
+let next_v = 0
+let trial = -1
+let step = 0
 let lock = 0
 let delay_low = 0
 let delay_high = 0
 let kd_ns_per_v = 0
-let slow = 0.4
-let fast = supply - 0.1
-let middle = 0
 let start = 0
 let arrival = 0
 let side = 0
 let probe = 0
-let step = 0
-while step < 8
-  let middle = (slow + fast) / 2
-  alter vline dc = $&middle
-  tran 50p 26n
-  let start = -1
-  let arrival = -1
-  meas tran start when v(xline.t0)=$&half rise=2
-  meas tran arrival when v(xline.t16)=$&half rise=2
-  if start < 0
-    echo "Error: t0 edge not measured"
-    quit 1
-  end
-  let delay_ns = (arrival - start) * 1e9
-  echo "bisection at $&middle V, line delay $&delay_ns ns"
-  if arrival > 0 & arrival - start < period
-    let fast = middle
+while step < 10
+  if step = 0
+    alter vline dc = $&previous_v
   else
-    let slow = middle
+    alter vline dc = $&current_v
   end
+  tran 50p 14n
+  let trial = -1
+  meas tran trial trig v(xline.t0) val=$&half rise=2 targ v(xline.t16) val=$&half rise=2
+  if trial <= 0
+    let trial = 2 * period
+  end
+  let delay_ns = trial * 1e9
+  echo "secant step $&step, line delay $&delay_ns ns"
+  if step = 0
+    let previous_delay = trial
+  else
+    let current_delay = trial
+    if abs(current_delay - period) < 2p
+      break
+    end
+    let next_v = current_v - (current_delay - period) * (current_v - previous_v) / (current_delay - previous_delay)
+    if next_v < 0.4
+      let next_v = 0.4
+    end
+    if next_v > supply - 0.1
+      let next_v = supply - 0.1
+    end
+    let previous_v = current_v
+    let previous_delay = current_delay
+    let current_v = next_v
+  end
+  destroy all
   let step = step + 1
 end
-let lock = (slow + fast) / 2
+if abs(current_delay - period) > 2p
+  echo "Error: the secant search did not reach one period"
+  quit 1
+end
+let lock = current_v
 if lock < 0.41 | lock > supply - 0.11
   echo "Error: no lock vctrl between 0.4 V and vdd - 0.1 V"
   quit 1
 end
+echo "secant_steps = $&step"
 echo "lock_vctrl_v = $&lock"
 
 * delay slope around the lock vctrl
@@ -169,7 +205,7 @@ let side = 0
 while side < 2
   let probe = lock - 0.01 + 0.02 * side
   alter vline dc = $&probe
-  tran 50p 26n
+  tran 50p 14n
   let start = -1
   let arrival = -1
   meas tran start when v(xline.t0)=$&half rise=2
@@ -191,9 +227,8 @@ echo "kd_ns_per_v = $&kd_ns_per_v"
 * overlap of up and dn at lock, then the held currents
 alter vline dc = $&lock
 alter vcontrol dc = $&lock
-alter vup_control dc = $&lock
-alter vdn_control dc = $&lock
-tran 50p 40n
+alter vheld_control dc = $&lock
+tran 50p 60n
 * Both currents reach vctrl while upb is low and dn is high.
 let up_start = -1
 let up_end = -1
@@ -221,8 +256,8 @@ echo "overlap_ps = $&overlap_ps"
 * held currents, positive into the source
 let up_current = 0
 let dn_current = 0
-meas tran up_current avg i(vup_control) from=30n to=40n
-meas tran dn_current avg i(vdn_control) from=30n to=40n
+meas tran up_current avg i(vheld_control) from=30n to=40n
+meas tran dn_current avg i(vheld_control) from=50n to=60n
 if up_current <= 0 | dn_current >= 0
   echo "Error: held pump currents not measured or of the wrong sign"
   quit 1
@@ -232,6 +267,11 @@ let icp_ua = icp * 1e6
 let mismatch_pct = 100 * abs(up_current + dn_current) / icp
 echo "icp_ua = $&icp_ua"
 echo "mismatch_pct = $&mismatch_pct"
+
+* static error at lock
+* Balance the pump charge at lock: icp over the static error cancels the mismatch current over the overlap.
+let static_error_ps = overlap_ps * mismatch_pct / 100
+echo "static_error_ps = $&static_error_ps"
 
 * loop capacitor from its current on a 0.1 V/ns ramp
 let capacitor_current = 0

@@ -48,7 +48,7 @@ Ports
      - The interval exceeded the range and ``code`` is 1023
    * - ``ready``
      - out
-     - High once 128 reference cycles have passed since reset
+     - High from the 64th ``clk_out`` edge after ``rst_n`` rises (see Latency)
 
 Code format
 -----------
@@ -86,8 +86,10 @@ Latency
 ``valid`` rises on the fourth ``clk_out`` rising edge after the later of the two events. Both
 interpolators are armed again one cycle after ``valid``. An event that arrives while its
 interpolator is not armed is ignored, so you must space conversions by at least six reference
-periods after STOP. After ``rst_n`` rises, ``ready`` rises on the 128th ``clk_out`` edge, and
-events before that are ignored.
+periods after STOP. After ``rst_n`` rises, ``ready`` rises on the 64th ``clk_out`` edge, and
+events before that are ignored. The loop locks within 50 cycles at tt and ss_1v62_m40 after
+extraction; at ff_1v98_85 its last tap still rings about 16 ps early after 70 cycles, which is
+open (see Performance).
 
 Performance
 -----------

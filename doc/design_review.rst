@@ -136,3 +136,94 @@ simulated for them at the time.
      - ``power.total_mw`` adds the control power from the routed flow's report at typical,
        200 MHz and the same activity, and the bench fails when that report is missing.
      - ``power`` (pending until the flow's report exists)
+
+Third review
+------------
+
+The third review read a CI run on a clean clone on a slower machine and the schematic results
+of the first full runs. Each case below comes from that run or from its traces.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-15
+     - On another 8-core machine dll_lock, both sweeps, convert and power ran past time-outs
+       that had 20% over one fast machine's figures, and CI ended in FAIL after 60 minutes and
+       404 CPU-minutes.
+     - serious
+     - Each bench's time-out is at least twice its CPU measured inside a full CI run, and the
+       README's CPU column gives that figure with its run.
+     - CI on a clean clone, the README's CPU column
+   * - DR-16
+     - The STOP sweep at ss_1v62_m40 stepped back four times and never gave fine code 14: the
+       fixed START sampled 12 to 37 ps after t1's crossing, and sampler 1 took 3.1 ns to
+       settle because its discharging side had no ground path once db fell during the
+       evaluation. d and db crossed at 0.46 to 0.51 V.
+     - serious
+     - A sampler with its own regeneration path, shown within 1 ns at every corner by
+       ``saff_settle``; the tap buffer's pass nmos lengthened so that d and db cross within
+       0.12 V of vdd/2; each sweep's fixed event placed by corner and printed against every
+       threshold of its interpolator, shifted by the aperture that saff_settle measures.
+     - ``saff_settle_time`` and ``saff_aperture_sigma`` rows, ``start_sweep_fixed_margin``
+       and ``stop_sweep_fixed_margin`` at 60 ps, ``stop_sweep_monotonic`` and
+       ``stop_sweep_codes`` at every corner
+   * - DR-17
+     - Lock took 88, 66 and 92 cycles at tt, ss and ff on the schematic, and the last tap sat
+       13.6 ps from one period at ff, before extraction.
+     - serious
+     - Loop capacitor units cut to about 120 fF, the line's bias at four times the density so
+       that its nodes follow vctrl, the reset pfet's leak removed. Stretch rows at 50 cycles
+       and 10 ps.
+     - ``lock_cycles``, ``lock_error``, ``lock_cycles_target``, ``lock_error_target``; ff is
+       still open in ``signoff/pending``
+   * - DR-18
+     - dll_lock gave the short rst_n pulse only 60 cycles, fewer than lock from reset took.
+     - serious
+     - ``dll_relock``: lock from reset, the one-period pulse, and relock counted against the
+       error held before it, as a binding row at 100 cycles and a second at 60 before ready.
+     - ``relock`` and ``relock_before_ready`` at every corner
+   * - DR-19
+     - The converter benches run at a charge tolerance of 1e-12 C, and the sweeps' codes may
+       carry a numerical lock error.
+     - serious
+     - The sweeps print the last tap's lock error. Three step controls were tried (design
+       failures, "Converter lock error from the step control"); none came within 5 ps of
+       dll_lock at a cost that fits one run in 35 CPU-minutes.
+     - ``lock_error_ps`` printed by the sweeps; open in ``signoff/pending``
+   * - DR-20
+     - The pump's bias once latched at zero current, and no row showed start-up from a supply
+       ramp.
+     - serious
+     - ``dll_start``: supply ramp from 0 with rst_n low, pump current after the ramp, and the
+       error's reduction over the first 60 cycles after release.
+     - ``pump_start_current``, ``start_error_ratio``, ``fault_pump_up_down_swap``
+   * - DR-24
+     - The CI budget did not add up: the bench table's own estimates summed to about 460
+       CPU-minutes with the model and faults.
+     - serious
+     - Cuts taken: ready on the 64th clk0 edge with a row holding lock below it, a secant
+       search in pump_match and pump_buffer from the drawn line's lock vctrl, a shorter relock
+       window. The whole CI is still over 330 CPU-minutes; the figure is in the README and the
+       gap in ``signoff/pending``.
+     - CI on a clean clone, the README's CPU column
+   * - DR-25
+     - The relock window must hold lock from reset, settled cycles, the pulse and a full
+       relock.
+     - serious
+     - With lock within 50 cycles at tt and ss, dll_relock runs 60 cycles from reset, the
+       pulse and 55 cycles after it; its CPU is counted in the README.
+     - ``relock``
+   * - DR-26
+     - With pump_buffer inside the drawn charge_pump its feedback is a wire, so an .ac with
+       the loop broken cannot run on the extracted block.
+     - minor
+     - The benches recover the loop gain as H/(1 - H) from the follower's closed-loop gain,
+       driving the input and reading nets of the charge_pump level that survive extraction.
+     - ``pump_buffer_stability`` in ``signoff/tdc.toml`` and ``pump_buffer_margin`` in
+       ``signoff/charge_pump.toml``, both on the extracted pump

@@ -18,15 +18,65 @@ Whole-converter runs three times slower than calibrated
    typical conversion bench gave the same five codes (0, 4, 503, 1019 and 1023 with overflow)
    at the default tolerance and at 1e-13 C.
 
-STOP sweep out of order at ss, still open
-   At ss_1v62_m40 the STOP sweep gave four steps out of order and never gave fine code 14, while
-   the START sweep at the same corner and both sweeps at tt and ff were clean. In every slot of
-   the STOP sweep the START interpolator has fired 0.8 to 5.6 ns before STOP samples the taps,
-   and the codes of both sweeps at ss sit up to 0.95 LSB above interval/LSB against 0.6 at tt.
-   The cause has not been traced yet. The rows stand in ``signoff/pending`` with their figures.
+STOP sweep out of order at ss
+   At ss_1v62_m40 the STOP sweep gave four steps out of order and never gave fine code 14. A
+   trace found the STOP codes right in every slot and the fixed START's fine code flipping
+   between 0 and 1. START sampled 12 to 37 ps after t1's crossing, and sampler 1 there took
+   3.1 ns to settle, because its discharging side had no ground path once db fell during the
+   evaluation. The sampler now has a regeneration path of its own (see Sampler below), and each
+   sweep places its fixed event at a phase chosen for its corner and prints its distance to
+   every threshold of its interpolator, a row at 60 ps.
+
+Conversions lost at the end of a sweep
+   With 30 ns slots the two longest intervals of the STOP sweep gave no valid, because valid
+   and the re-arm come up to six clk0 edges after the later event. The slots are 35 ns.
+
+Fixed event measured against the wrong instant
+   The first distance figure took the strobe's mid-swing as the sampling instant, while
+   saff_settle shows the samplers deciding 60 to 150 ps later, depending on the corner. The
+   sweeps now shift each threshold by the aperture that saff_settle measures at the corner.
+
+Fixed event near a threshold at ff
+   The first per-corner phases left the fixed event 2.6 ps (START sweep) and 6.1 ps (STOP
+   sweep) from a threshold at ff_1v98_85 and 11 ps in the START sweep at tt, although the codes
+   were right. Each sweep records the strobe and every d - db difference, and an offline scan
+   of the fixed phase over that record in 1 ps steps gave at best 58.6 to 68 ps at ff. Two runs
+   of the same STOP sweep at phases 64 ps apart put that best phase 20 ps apart, because the
+   converter's lock point wanders with the simulator's steps (see below). The phases are now
+   the ones that did best over the recorded runs, which at ff leaves the margin near 55 ps.
+
+Converter lock error from the step control
+   The converter benches run with a charge tolerance of 1e-12 C, under which the charge of the
+   loop's devices no longer limits the time step. The pump pulses are then integrated on a
+   coarse grid, and the loop holds t16 away from where dll_lock holds it at its tight
+   tolerance. Three step controls were tried on 2026-12-20 in a probe of the typical converter
+   with the drawn line and pump, run to 345 ns with no events and averaging the last-tap error
+   over cycles 56 to 67. At 1e-12 C the mean was -52.5 ps (4288 time points, 377 s); with
+   ngspice's voltage-based truncation (newtrunc) it was the same -52.5 ps, so that option had
+   no effect on this deck; with the largest step cut from 100 to 50 ps it was +14.7 ps (7736
+   points, 590 s), still 22 ps from dll_lock's -7.5 ps at tt. An earlier probe at 2e-15 C
+   cost 3.4 times as much, which would put a sweep near 90 CPU-minutes against the 35 allowed
+   for one run. The benches keep 1e-12 C and print the figure, and ``signoff/pending`` carries
+   the gap.
 
 Delay line
 ----------
+
+d and db crossing near 0.5 V at ss
+   db fell through the pass gate about 45 ps before d rose through the inverter, so the pair
+   crossed at 0.46 to 0.51 V at ss, near the sampler input's threshold at -40 C. The pass nmos
+   is now 0.7 by 0.5 um, and the pairs cross within 0.12 V of vdd/2 at every corner.
+
+Lock rang for 90 cycles
+   The bias nodes carry the gates of all 18 cells, about 2 pF each, and at the first bias
+   density they lagged vctrl by about 20 ns. The loop overshot by 730 ps at tt and rang with a
+   period of 25 cycles. The bias branches now run at four times the density, and the tt lock
+   settles without overshoot.
+
+Tap 16 pairs unnamed after extraction
+   The start and stop buffers of tap 16 are identical and load identical replicas, so the
+   extracted netlist could not tell their outputs apart and named them after their positions.
+   The layout labels the four nets, and taps_mc probes them again.
 
 First line far too slow
    The first line took 10.7 ns for 16 cells at vctrl = vdd and tt. Switches at L = 0.35 um and
@@ -76,6 +126,58 @@ clk0 rise of 460 ps into 50 fF
 Loop
 ----
 
+Slow lock at ss
+   From vdd down to about 1.1 V the line hardly changes, and at ss the pump took 25 cycles to
+   slew vctrl through that range with the four 206 fF units. The units are now 7.5 um square,
+   about 120 fF, which raised the gain per cycle to 0.14 at ss and 0.45 at ff.
+
+Drawn pump locked the line 145 to 240 ps short
+   The switch drives crossed the drawn pump on long second-metal tracks, side by side with
+   their complements. They added 7 to 10 fF each, unequally, and the extra delay of the down
+   drive left the up pulses longer at zero phase error. The drive ports are now labelled beside
+   their gates, a quiet track separates each drive from its complement, and the down pair's
+   delaying inverters were lengthened from 0.32 to 0.4 um against the drawn pump.
+
+Static lock error at ff (open)
+   With the drawn line and pump, dll_lock on 2026-12-20 settled at -7.5 ps at tt, about +3 ps
+   at ss_1v62_m40 and about -16 ps at ff_1v98_85, where the error also rings with a period of
+   about 10 cycles and decays slowly, so ff never stays within 15 ps. pump_match at the same
+   corners gives a static error from overlap and mismatch of 0.1 to 0.3 ps, so the offset is
+   not the pump's current mismatch; it follows the corner's gate delay, about 16 ps more
+   negative per tt gate delay less, which points at a timing difference between the up and
+   down drives. Three attempts: the down pair's delaying inverters lengthened from 0.32 to
+   0.4 um (centred tt, moved ff with it); the reset pfet's leak removed (25 nA at ff, worth
+   about 12 ps by itself); and dll_lock run at a charge tolerance of 5e-16 C to rule out the
+   simulator, which removed the ss scatter (14.2 ps down to 6.3 ps) but left ff at -18.6 ps in
+   its last cycle and 21.2 ps over the last 20. A probe with the PFD running at zero phase
+   error into a held vctrl found a net up charge of 0.43 fC a cycle at tt and 2.39 fC at ff,
+   five times more at ff, which points at the drive timing rather than the sources; the
+   probe's figures do not convert into the closed-loop error by the pump current alone and
+   were not traced further. The row stays open in ``signoff/pending``.
+
+Lock counted on the last cycle of the window
+   lock.py counted lock from the first cycle after which every error stayed within 15 ps, and
+   at ff the last of 70 cycles happened to fall inside, which read as lock in 70 cycles. Lock
+   must now hold over at least the last 10 cycles of the run.
+
+Reset pfet leaked into vctrl at ff
+   At ff and 85 C the 2 by 0.15 um reset pfet leaked 25 nA into vctrl with its gate at vdd, and
+   the loop balanced it with 12 ps of static error. At 0.5 um length it leaks 0.03 nA.
+
+Pump buffer lost the follower near vdd - 0.4 V
+   Its pmos diode load held the nmos pair's drain at vdd - 1.22 V, so the nmos input left
+   saturation once vctrl passed about vdd - 0.5 V, and the drawn pump's margin bench found no
+   unity loop gain there. The two loads are low-Vt pfets now.
+
+Pump match compared two pumps
+   Up came from one pump instance and down from another, so under mismatch each sample carried
+   both pumps' reference mirrors. One instance is now held up and then down in the same run.
+
+A probe on the cascode bias moved the lock point
+   A current probe in dll_start that put 25 fF of gate on the pump's cascode bias moved the tt
+   lock point by over 200 ps. The probe now copies the up source alone and leaves that node
+   untouched.
+
 Runt pump pulses and a dead zone
    The PFD's reset loop cleared both flip-flops before up and dn reached full swing. Four
    inverters in the reset path now hold the pulses to full swing.
@@ -113,6 +215,28 @@ Keepers moved the ff lock point
    Weak keepers on the PFD's dynamic nodes moved the ff static error to about -40 ps, so they were
    removed. The leak they guarded against leaves the node at 0.26 V at ff and 85 C, far from a
    switching threshold.
+
+Sampler
+-------
+
+Output stranded at mid-rail
+   In the first StrongARM sampler an input that fell during the evaluation left its side with
+   no ground path, and that output sat at mid-rail for 2.6 ns at ss. A cross-coupled nmos pair
+   on a hold switch of its own, turned on by a late clock, now completes every decision.
+
+Hold pair turned on with the strobe
+   Tied straight to the tail, the pair pulled both outputs to mid-rail together when the inputs
+   were balanced, and at ss some steps never settled. It now turns on from the late clock.
+
+Slow regeneration at ss
+   At -40 C and 1.62 V a latch balanced at mid-rail regenerated with a time constant near
+   150 ps, because its devices carry little current there. Two series pfets hold both outputs
+   near 1 V while the pair regenerates, which brought the constant to about 40 ps.
+
+Aperture sigma of 3.4 ps
+   With minimum-length inverters in the late clock the decision near balance followed their
+   timing and its mismatch. The second inverter is 0.3 um long, and the sigma is 1.65 ps over
+   five seeds.
 
 Conversion control
 ------------------

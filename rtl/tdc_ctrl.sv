@@ -5,7 +5,12 @@ module tdc_ctrl #(
     // flip-flop edges for a hit delay of one LSB (312.5 ps). Hit is then at
     // least three codes (937 ps) from either edge for any hit delay from 0 to
     // 625 ps, and a fine code off by one still finds the right edge.
-    parameter int HIT_DELAY_CODES = 1
+    parameter int HIT_DELAY_CODES = 1,
+
+    // Reference cycles from reset to ready. The row lock_before_ready holds lock from reset
+    // within 60 cycles, so 64 leaves room and saves the converter benches half of the wait
+    // that the first 128 cost. The row is open at ff_1v98_85 (signoff/pending).
+    parameter int READY_EDGES = 64
 ) (
     input  logic        clk0,
     input  logic        clk8,
@@ -21,8 +26,6 @@ module tdc_ctrl #(
     output logic        overflow,
     output logic        ready
 );
-
-    localparam int READY_EDGES = 128;
 
     logic [1:0]  reset_pipe;
     logic        reset_n;
@@ -52,7 +55,7 @@ module tdc_ctrl #(
 
     // Time the lock
     // The count starts on the third clk0 edge after rst_n rises, so ready
-    // rises on the 128th edge with the two reset edges included.
+    // rises on edge READY_EDGES with the two reset edges included.
     assign ready_next = ready | (ready_count == 7'(READY_EDGES - 3));
 
     always_ff @(posedge clk0 or negedge reset_n)
@@ -180,7 +183,12 @@ module tdc_ctrl #(
 endmodule
 
 module tdc_ctrl_event #(
-    parameter int HIT_DELAY_CODES = 1
+    parameter int HIT_DELAY_CODES = 1,
+
+    // Reference cycles from reset to ready. The row lock_before_ready holds lock from reset
+    // within 60 cycles, so 64 leaves room and saves the converter benches half of the wait
+    // that the first 128 cost. The row is open at ff_1v98_85 (signoff/pending).
+    parameter int READY_EDGES = 64
 ) (
     input  logic        clk0,
     input  logic        clk8,

@@ -1,14 +1,14 @@
 * Current-steering charge pump
 
-.subckt charge_pump up upb dn dnb rst_n vbn vbp vctrl vdd vss
+.subckt charge_pump up upb dn dnb rst_n vbn vctrl vdd vss
 
 * copy of the cell current
-xcopy ref_p vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 um at 0.5: 0.4 of the line bias diode, 6.7 uA at the tt lock
+xcopy ref_p vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 um at 0.5: a tenth of the line bias diode, about 5 uA of the 7.7 uA pump current at the tt lock
 
 * fixed floor from a poly resistor
-xfloor_r vdd floor_n vss sky130_fd_pr__res_high_po_0p35 l=150 $ 140 kOhm: 8 uA floor reference at tt
-xfloor_d floor_n floor_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um at 1 um: 0.15 V overdrive at 8 uA
-xfloor_m ref_p floor_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 um at 1 um: half the floor reference, 4 uA of pump current at any vctrl
+xfloor_r vdd floor_n vss sky130_fd_pr__res_high_po_0p35 l=150 $ 140 kOhm: the floor reference, about 5.4 uA at tt
+xfloor_d floor_n floor_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um at 1 um: small overdrive at the floor reference
+xfloor_m ref_p floor_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 um at 1 um: half the floor reference, about 2.7 uA of pump current at any vctrl at tt
 
 * reference diode
 xref_d ref_p ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ equal to each source, so the pump runs at the copied current plus the floor
@@ -41,7 +41,10 @@ xdn_off dummy dnb dn_common vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 * dummy node held at vctrl
 xbuffer vctrl dummy dn_ref vdd vss pump_buffer
 
+* loop capacitor
+xcap vctrl vss loop_cap
+
 * reset to the shortest delay
-xreset vctrl rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: pulls the loop capacitor to vdd within one cycle
+xreset vctrl rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um at 0.5: pulls the loop capacitor to vdd within about one cycle, and leaks 0.03 nA at ff and 85 C where 2 um at 0.15 leaked 25 nA, 12 ps of lock error
 
 .ends charge_pump

@@ -83,7 +83,7 @@ xup_n2 up up_b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 
 * down pair timing
 * Start the down pair late on purpose. The nfet pair settles sooner than the pfet pair, which left 0.44 fC more down charge per cycle at zero phase error, 37 ps of static error at tt.
-xdn_a1_n dn_a1 dnq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.32 um length: delays the down pair's start by 37 ps at tt
+xdn_a1_n dn_a1 dnq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.4 um length: delays the down pair's start, tuned against the drawn pump
 xdn_a1_p dn_a1 dnq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to xup_a1_p
 xdn_a2_n dn_a2 dn_a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xup_a2_n
 xdn_a2_p dn_a2 dn_a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to xup_a2_p
@@ -91,7 +91,7 @@ xdn_a3_n dn_a3 dn_a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xdn_a3_p dn_a3 dn_a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to xup_a3_p
 xdn_a4_n dn_a4 dn_a3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xup_a4_n
 xdn_a4_p dn_a4 dn_a3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to xup_a4_p
-xdn_b1_n dn_b1 dnq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.32 um length: delays the down pair's start by 37 ps at tt
+xdn_b1_n dn_b1 dnq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.4 um length: delays the down pair's start, tuned against the drawn pump
 xdn_b1_p dn_b1 dnq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to xup_b1_p
 xdn_b2_n dn_b2 dn_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xup_b2_n
 xdn_b2_p dn_b2 dn_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to xup_b2_p

@@ -11,8 +11,8 @@ xtail_p tail_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 p
 * nmos pair for the upper input range
 xn_in n_load in tail_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 um: gm/ID 20 at 11 uA, takes inputs above 0.7 V at ss
 xn_fb out out tail_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xn_in
-xn_ld n_load n_load vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: mirror pole over ten times the unity-gain frequency
-xn_lo out n_load vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xn_ld
+xn_ld n_load n_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low Vt, 2 um: keeps xn_in saturated up to vdd - 0.4 V, mirror pole over ten times the unity-gain frequency
+xn_lo out n_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xn_ld
 
 * pmos pair for the lower input range
 xp_in p_load in tail_p vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 um: gm/ID 20 at 11 uA, takes inputs below vdd - 1.2 V

@@ -18,7 +18,8 @@ xntrue d inverted vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * complement through a pass gate, one inverter delay behind the input
 xppass db vss inverted vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1 um: passes the rising db edge
-xnpass db vdd inverted vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* 1.5 um: 110 ps falling db edge paired with a rising tap, sigma Vt 14 mV
+xnpass db vdd inverted vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* 0.7 by 0.5 um: slows the falling db edge to the rising d edge, so d and db cross within
+* 0.12 V of vdd/2 at every corner (0.15 V low at ss with 1.5 by 0.15 um), sigma Vt 11 mV
 
 .ends tap_buffer

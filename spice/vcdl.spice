@@ -2,35 +2,43 @@
 
 .subckt vcdl_bias vctrl vbn vbp vdd vss
 
+* Run the bias branches at four times the cells' current density. The bias nodes carry the
+* gates of all 18 cells, about 2 pF each, and at the first density their 20 ns lag made the
+* loop ring for 90 cycles after reset.
+
 * vctrl to current
-xinput vbp vctrl degenerated vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 4 um: 17 uA at the tt lock, vctrl 0.77 V, gm/ID 13
-xdegeneration degenerated vss vss sky130_fd_pr__res_high_po_0p35 l=4
-* 4.9 kOhm: above the input's 1/gm at lock, keeps the line's slope there near 15 to 17 ns/V
+xinput vbp vctrl degenerated vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 16 um: 68 uA at the tt lock, vctrl 0.77 V, gm/ID 13
+xdegeneration1 degenerated vss vss sky130_fd_pr__res_high_po_0p35 l=4
+* four 4.9 kOhm in parallel, 1.2 kOhm: above the input's 1/gm at lock, keeps the line's slope there near 15 to 17 ns/V
+xdegeneration2 degenerated vss vss sky130_fd_pr__res_high_po_0p35 l=4
+* matched to xdegeneration1
+xdegeneration3 degenerated vss vss sky130_fd_pr__res_high_po_0p35 l=4
+* matched to xdegeneration1
+xdegeneration4 degenerated vss vss sky130_fd_pr__res_high_po_0p35 l=4
+* matched to xdegeneration1
 
 * Keep a floor current so that the line never stalls at a low vctrl, which would leave the
 * phase detector without feedback edges. It caps the line delay near 11 ns at tt.
-xfloor vbp vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 0.42 by 8 um: 6.6 uA at tt, 4.7 uA at ss, 8.6 uA at ff
+xfloor vbp vdd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* 1.68 by 8 um: 26 uA at tt, 19 uA at ss, 34 uA at ff
 
 * Draw the pmos diode narrower than the nmos ratio so that the heads carry 25% more than the
 * feet. Rising and falling cell delays then agree within 3% at lock, against 9% at equal ratios.
-xpdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2 um: the second head's 36 um over 18 and the first's 12 um over 6
-xpmirror vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2 um: copies the diode current 1 to 1
+xpdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 8 um: the second head's 36 um over 4.5 and the first's 12 um over 1.5
+xpmirror vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 8 um: copies the diode current 1 to 1
 
 * nmos bias
-xndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-* 1.25 um: the second foot's 18 um over 14.4 and the first's 6 um over 4.8
+xndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 5 um: the second foot's 18 um over 3.6 and the first's 6 um over 1.2
 
 .ends vcdl_bias
 
 .subckt vcdl_sampler_load in vss
 xgate vss in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1 um: the sense amplifier's input device
-* sampler wire estimate until layout replaces it
-cwire in vss 2f
 .ends vcdl_sampler_load
 
 .subckt vcdl_pfd_load in out vdd vss
@@ -79,24 +87,6 @@ xcell15 t14 t15 vbn vbp vdd vss vcdl_cell
 xcell16 t15 t16 vbn vbp vdd vss vcdl_cell
 xcell17 t16 t17 vbn vbp vdd vss vcdl_cell
 
-* tap wire estimates until layout replaces them
-cw0 t0 vss 10f
-cw1 t1 vss 10f
-cw2 t2 vss 10f
-cw3 t3 vss 10f
-cw4 t4 vss 10f
-cw5 t5 vss 10f
-cw6 t6 vss 10f
-cw7 t7 vss 10f
-cw8 t8 vss 10f
-cw9 t9 vss 10f
-cw10 t10 vss 10f
-cw11 t11 vss 10f
-cw12 t12 vss 10f
-cw13 t13 vss 10f
-cw14 t14 vss 10f
-cw15 t15 vss 10f
-cw16 t16 vss 10f
 
 * start and stop buffers
 xstart0 t0 start_d0 start_db0 vdd vss tap_buffer

@@ -12,8 +12,6 @@ xnswitch1 inner in foot1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.
 xnfoot1 foot1 vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 6 um: 80 uA at the tt lock, gm/ID 7.5, sigma Vt 2.5 mV
 
-* inner node wire estimate until layout replaces it
-cinner inner vss 3f
 
 * Drive the tap three times harder than the inner node. The steeper tap edge shortens the
 * tap buffers' delay and mismatch, and the wide second switches match well on the slow inner edge.

@@ -137,11 +137,125 @@ def test_unpaired_edges_fail(tmp_path):
     assert codes.main([str(path), "--vdd", "1.8"]) == 1
 
 
+PERIOD = 5e-9
+
+
+def square(time, first_rise, period=PERIOD):
+    """A square wave from 0 to VDD with 50 ps edges, rising at first_rise + k * period."""
+    phase = np.mod(time - first_rise + 25e-12, period)
+    return VDD * np.clip(phase / 50e-12, 0, 1) * (phase < period / 2 + 25e-12) \
+        + VDD * np.clip((period / 2 + 75e-12 - phase) / 50e-12, 0, 1) * (phase >= period / 2 + 25e-12)
+
+
 def test_main_prints_figures(tmp_path, capsys):
     print("checking the printed figures")
     path = record(tmp_path, [(0, 10 * LSB, 10, False), (LSB, 10 * LSB, 9, False)])
-    assert codes.main([str(path), "--vdd", "1.8", "--sweep"]) == 0
+    time = np.arange(-60e-9, 60e-9, 2e-12)
+    taps = tmp_path / "taps.txt"
+    np.savetxt(taps, np.column_stack([time, square(time, 1e-9), square(time, 1e-9 - 7e-12)]))
+    assert codes.main([str(path), "--taps", str(taps), "--vdd", "1.8", "--sweep"]) == 0
     out = capsys.readouterr().out
+    assert "lock_error_ps = 7.00" in out
+    assert "lock_error_mean_ps = -7.00" in out
     assert "nonmonotonic_steps = 0" in out
     assert "missing_fine_codes = 14" in out
     assert "code_error_max_lsb = 0.0" in out
+
+
+def test_lock_error_sign_and_size():
+    print("checking a t16 edge 12 ps late gives +12 ps")
+    time = np.arange(0, 60e-9, 2e-12)
+    t0 = square(time, 1e-9)
+    t16 = square(time, 1e-9 + 12e-12)
+    errors = codes.lock_errors(time, t0, t16, VDD / 2, 10e-9, 40e-9)
+    assert len(errors) >= 6
+    assert np.allclose(errors, 12e-12, atol=0.5e-12)
+
+
+def test_lock_error_of_swapped_taps_changes_sign():
+    print("checking that swapping t0 and t16 flips the sign")
+    time = np.arange(0, 60e-9, 2e-12)
+    early, late = square(time, 1e-9), square(time, 1e-9 + 30e-12)
+    assert np.allclose(codes.lock_errors(time, late, early, VDD / 2, 10e-9, 40e-9), -30e-12, atol=0.5e-12)
+
+
+def test_lock_error_without_t16_fails():
+    print("checking a record with no t16 edge")
+    time = np.arange(0, 60e-9, 2e-12)
+    with pytest.raises(codes.RecordError):
+        codes.lock_errors(time, square(time, 1e-9), np.zeros_like(time), VDD / 2, 10e-9, 40e-9)
+
+
+def crossing_pair(time, rise_at, fall_at):
+    """d - db of a tap that rises through zero at rise_at and falls at fall_at, 100 ps edges."""
+    rising = np.clip((time - rise_at) / 100e-12, -0.5, 0.5)
+    falling = np.clip((time - fall_at) / 100e-12, -0.5, 0.5)
+    return 2 * VDD * (rising - falling) - VDD
+
+
+def test_margin_is_the_nearest_crossing_either_side():
+    print("checking the margin against crossings before and after the strobe")
+    time = np.arange(0, 20e-9, 1e-12)
+    strobe = edge(time, 10e-9)
+    before = crossing_pair(time, 10e-9 - 40e-12, 12.4e-9)
+    after = crossing_pair(time, 10e-9 + 70e-12, 12.4e-9)
+    for order in ([before, after], [after, before]):
+        assert codes.threshold_margin(time, strobe, order, VDD / 2, (0.0, 0.0)) == pytest.approx(40e-12, abs=1e-12)
+
+
+def test_margin_counts_falling_crossings():
+    print("checking a falling crossing near the strobe")
+    time = np.arange(0, 20e-9, 1e-12)
+    strobe = edge(time, 10e-9)
+    difference = crossing_pair(time, 7.55e-9, 10e-9 + 25e-12)
+    assert codes.threshold_margin(time, strobe, [difference], VDD / 2, (0.0, 0.0)) == pytest.approx(25e-12, abs=1e-12)
+
+
+def test_margin_follows_the_aperture_and_its_sign():
+    print("checking that a sampler deciding 90 ps after the strobe moves its threshold later")
+    time = np.arange(0, 20e-9, 1e-12)
+    strobe = edge(time, 10e-9)
+    difference = crossing_pair(time, 10e-9 + 100e-12, 12.4e-9)
+    assert codes.threshold_margin(time, strobe, [difference], VDD / 2, (-90e-12, 0.0)) == pytest.approx(10e-12, abs=1e-12)
+    assert codes.threshold_margin(time, strobe, [difference], VDD / 2, (90e-12, 0.0)) == pytest.approx(190e-12, abs=1e-12)
+
+
+def test_margin_uses_the_falling_aperture_for_falling_crossings():
+    print("checking rising and falling apertures are not swapped")
+    time = np.arange(0, 20e-9, 1e-12)
+    strobe = edge(time, 10e-9)
+    difference = crossing_pair(time, 7.55e-9, 10e-9 + 60e-12)
+    assert codes.threshold_margin(time, strobe, [difference], VDD / 2, (0.0, -50e-12)) == pytest.approx(10e-12, abs=1e-12)
+    assert codes.threshold_margin(time, strobe, [difference], VDD / 2, (-50e-12, 0.0)) == pytest.approx(60e-12, abs=1e-12)
+
+
+def test_margin_fails_on_a_tap_that_never_crosses():
+    print("checking a stuck tap")
+    time = np.arange(0, 20e-9, 1e-12)
+    with pytest.raises(codes.RecordError):
+        codes.threshold_margin(time, edge(time, 10e-9), [np.full_like(time, VDD)], VDD / 2, (0.0, 0.0))
+
+
+def test_aperture_file_reads_both_values(tmp_path):
+    print("checking the aperture file")
+    path = tmp_path / "aperture.txt"
+    path.write_text("aperture_rise_ps = -92.5\naperture_fall_ps = -70\n")
+    assert codes.read_aperture(str(path)) == (pytest.approx(-92.5e-12), pytest.approx(-70e-12))
+
+
+@pytest.mark.parametrize("text", ["aperture_rise_ps = -92.5\n", "aperture_rise_ps = x\naperture_fall_ps = 1\n",
+                                  "aperture_rise_ps -92\naperture_fall_ps = 1\n"])
+def test_aperture_file_garbled_fails(tmp_path, text):
+    print("checking a garbled aperture file")
+    path = tmp_path / "aperture.txt"
+    path.write_text(text)
+    with pytest.raises(codes.RecordError):
+        codes.read_aperture(str(path))
+
+
+def test_table_with_a_missing_column_fails(tmp_path):
+    print("checking a taps record with a column missing")
+    path = tmp_path / "taps.txt"
+    np.savetxt(path, np.column_stack([np.arange(5) * 1e-9, np.zeros(5)]))
+    with pytest.raises(codes.RecordError):
+        codes.load_table(str(path), codes.TAP_COLUMNS)

@@ -50,7 +50,12 @@ def test_a_late_excursion_restarts_the_count():
 
 
 def test_an_error_on_the_limit_counts_as_locked():
-    assert lock.lock_cycle([100.0, 15.0, -15.0, 2.0]) == 2
+    assert lock.lock_cycle([100.0, 15.0, -15.0] + [2.0] * 10) == 2
+
+
+def test_lock_must_hold_over_the_last_ten_cycles():
+    assert lock.lock_cycle([100.0] * 60 + [1.0] * 9) is None
+    assert lock.lock_cycle([100.0] * 60 + [1.0] * 10) == 61
 
 
 def test_no_lock_when_the_last_cycle_is_out():
@@ -101,39 +106,57 @@ def test_garbled_files_are_refused(tmp_path, text):
         lock.read_errors(path)
 
 
-def run_script(folder):
-    return subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
+def run_script(folder, *options):
+    return subprocess.run([sys.executable, str(SCRIPT), str(folder), *options], capture_output=True, text=True)
 
 
 def test_script_prints_the_figures(tmp_path):
-    write_errors(tmp_path / "lock_errors.txt", decay(120, -1000.0, 0.8))
-    write_errors(tmp_path / "relock_errors.txt", decay(90, -1000.0, 0.9))
+    write_errors(tmp_path / "lock_errors.txt", decay(70, -1000.0, 0.8))
     result = run_script(tmp_path)
     print(result.stdout)
     assert result.returncode == 0
     assert "lock_cycles = 20" in result.stdout
-    assert "relock_cycles = 41" in result.stdout
+    assert "relock_cycles" not in result.stdout
     figure = [line for line in result.stdout.split("\n") if line.startswith("last_tap_error_ps")][0]
-    assert float(figure.split("=")[1]) == pytest.approx(1000.0 * 0.8 ** 119, abs=0.01)
+    assert float(figure.split("=")[1]) == pytest.approx(1000.0 * 0.8 ** 69, abs=0.01)
+
+
+def test_relock_counts_against_the_held_error(tmp_path):
+    print("checking relock against a loop that held +30 ps before the pulse")
+    write_errors(tmp_path / "lock_errors.txt", [error + 30.0 for error in decay(60, -1000.0, 0.8)])
+    write_errors(tmp_path / "relock_errors.txt", [error + 30.0 for error in decay(90, -1000.0, 0.9)])
+    result = run_script(tmp_path, "--relock")
+    print(result.stdout)
+    assert result.returncode == 0
+    assert "relock_cycles = 41" in result.stdout
+    figure = [line for line in result.stdout.split("\n") if line.startswith("held_error_ps")][0]
+    assert float(figure.split("=")[1]) == pytest.approx(30.0, abs=0.02)
+
+
+def test_relock_to_another_point_is_no_relock(tmp_path):
+    print("checking a loop that settles 40 ps away from where it was held")
+    write_errors(tmp_path / "lock_errors.txt", decay(60, -1000.0, 0.8))
+    write_errors(tmp_path / "relock_errors.txt", [error - 40.0 for error in decay(90, -1000.0, 0.8)])
+    result = run_script(tmp_path, "--relock")
+    assert result.returncode != 0
+    assert "relock_cycles" not in result.stdout
 
 
 def test_script_fails_without_lock(tmp_path):
-    write_errors(tmp_path / "lock_errors.txt", [40.0] * 120)
-    write_errors(tmp_path / "relock_errors.txt", [40.0] * 90)
+    write_errors(tmp_path / "lock_errors.txt", [40.0] * 70)
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "lock_cycles" not in result.stdout
 
 
 def test_script_fails_on_a_missing_file(tmp_path):
-    write_errors(tmp_path / "lock_errors.txt", decay(120, -1000.0, 0.8))
-    result = run_script(tmp_path)
+    write_errors(tmp_path / "lock_errors.txt", decay(60, -1000.0, 0.8))
+    result = run_script(tmp_path, "--relock")
     assert result.returncode != 0
-    assert "lock_cycles" not in result.stdout
+    assert "relock_cycles" not in result.stdout
 
 
 def test_script_fails_on_a_garbled_file(tmp_path):
     (tmp_path / "lock_errors.txt").write_text("cycle error_ps\n1 -\n")
-    write_errors(tmp_path / "relock_errors.txt", decay(90, -1000.0, 0.9))
     result = run_script(tmp_path)
     assert result.returncode != 0

@@ -62,8 +62,9 @@ def main():
     simulators = [options.only] if options.only else ["icarus", "verilator"]
     passed = failed = 0
     for simulator in simulators:
-        if simulator == "verilator" and not shutil.which("verilator"):
-            print("verilator: not installed, its run was skipped")
+        if not shutil.which("iverilog" if simulator == "icarus" else "verilator"):
+            print(f"{simulator}: not installed, so the bench could not run")
+            failed += 1
             continue
         misses = bench(simulator)
         if misses == 0:

@@ -79,6 +79,7 @@ module tb_tdc_ctrl;
     localparam real LSB = T / 16.0;
     localparam real ORIGIN = 1000.0;
     localparam real ARM_DELAY = 80.0;
+    localparam int  READY_EDGES = 64;
 
     logic clk0 = 1'b0, clk8 = 1'b0, rst_n = 1'b0;
     logic start_event = 1'b0, stop_event = 1'b0;
@@ -417,10 +418,10 @@ module tb_tdc_ctrl;
         if (seen) miss("valid before ready");
         rise_edge = edge_number;
         cases = cases + 1;
-        if (rise_edge - seen_edge != 128)
-            miss($sformatf("ready on edge %0d after rst_n, expected 128", rise_edge - seen_edge));
+        if (rise_edge - seen_edge != READY_EDGES)
+            miss($sformatf("ready on edge %0d after rst_n, expected %0d", rise_edge - seen_edge, READY_EDGES));
         else
-            $display("  pass ready on edge 128 after rst_n, four events ignored");
+            $display("  pass ready on edge %0d after rst_n, four events ignored", READY_EDGES);
         if (!(start_arm && stop_arm)) miss("arms not raised with ready");
         idle();
 
@@ -660,9 +661,9 @@ module tb_tdc_ctrl;
         wait_ready(seen);
         cases = cases + 1;
         if (seen) miss("the dropped conversion gave valid");
-        else if (edge_number - seen_edge != 128)
+        else if (edge_number - seen_edge != READY_EDGES)
             miss($sformatf("ready on edge %0d after the second reset", edge_number - seen_edge));
-        else $display("  pass conversion dropped, ready again on edge 128");
+        else $display("  pass conversion dropped, ready again on edge %0d", READY_EDGES);
         idle();
         base = edge_ahead(4);
         convert("first conversion after reset", base + 12.5 * LSB, base + 12.5 * LSB + 25000.0 + 3.0 * LSB);
