@@ -116,7 +116,7 @@ while step < 8
   else
     alter vcontrol dc = $&current_v
   end
-  tran 20p 14n 0 20p
+  tran 20p 15n 0 20p
   let trial = -1
   meas tran trial trig v(xline.t0) val=$&half rise=2 targ v(xline.t16) val=$&half rise=2
   if trial <= 0

@@ -94,9 +94,10 @@ open (see Performance).
 Performance
 -----------
 
-Every figure below names the run that made it and whether it comes from the schematic with
-estimated wire loads, from an extracted layout or from the model. No layout has been extracted
-yet, so every figure is from the schematic.
+Every figure below names the run that made it and whether it comes from the schematic or from
+an extracted layout. The delay line and the charge pump with its buffer and loop capacitor are
+extracted from their layouts (capacitance only). The PFD, the interpolators and the kit cells are
+schematics.
 
 .. list-table::
    :header-rows: 1
@@ -109,55 +110,67 @@ yet, so every figure is from the schematic.
      - Source
    * - Largest code error, intervals 0 to 330 ns
      - 1.5 LSB
-     - 0.48
+     - 0.52
      -
      -
-     - convert, schematic
+     - convert, extracted core
    * - START sweep: steps out of order, fine codes missing, largest error
      - 0, 0, 1.5 LSB
-     - 0, 0, 0.59
-     - 0, 0, 0.94
-     - 0, 0, 0.92
-     - sweep_start, schematic
+     - 0, 0, 0.93
+     - 0, 0, 0.60
+     - 0, 0, 0.43
+     - sweep_start, extracted core
    * - STOP sweep: steps out of order, fine codes missing, largest error
      - 0, 0, 1.5 LSB
-     - 0, 0, 0.57
-     - 4, 1, 0.95 (not met)
-     - 0, 0, 0.94
-     - sweep_stop, schematic
+     - 0, 0, 0.44
+     - 0, 0, 0.56
+     - 0, 0, 0.45
+     - sweep_stop, extracted core
    * - Lock from reset
      - 100 cycles
-     - 88
-     - 66
-     - 92
-     - dll_lock, schematic
+     - 32
+     - 46
+     - no lock in 70 cycles (not met)
+     - dll_lock, extracted core
    * - Last tap against one period after lock
      - 15 ps
-     - 5.6
-     - 5.8
-     - 13.6
-     - dll_lock, schematic
+     - 9.8
+     - 14.2
+     - 23.1 (not met)
+     - dll_lock, extracted core
+   * - Relock after a one-period rst_n pulse
+     - 100 cycles
+     - 19
+     - 28
+     - 37
+     - dll_relock, extracted core
    * - Pump buffer phase margin
      - 60 deg
-     - 83.2
-     - 86.4
-     - 83.2
-     - pump_buffer, schematic
+     - 82.2
+     - 87.4
+     - 82.3
+     - pump_buffer, extracted pump
    * - Tap-step sigma, mean of 20 seeds
      - 12.5 ps
-     - 5.64
+     - 7.22
      -
      -
-     - taps_mc, schematic
+     - taps_mc, extracted line
+   * - Sampler settling, strobe to q, worst input phase
+     - 1.0 ns
+     - 0.46
+     - 0.84
+     - 0.32
+     - saff_settle, schematic
    * - Transistor circuit power, 200 MHz, one conversion a microsecond
      - 3.0 mW with the control
-     - 1.82
+     - 2.30
      -
      -
-     - power, schematic; the control's power from its routed flow is not yet available
+     - power, extracted core; the control's power from its routed flow is not yet available
 
-The figures come from the CI run of commit ed02e7a on 2026-12-19, which ran ``signoff run`` on
-every row at its corners. The model rows (DNL, INL and the threshold agreement), the jitter
-estimate and the control's flow are not built yet. The clock outputs clk0 and clk8 are specified
-for at most 50 fF of load each, the load that the lock bench applies.
-
+All figures but the tap-step sigma come from the CI run of commit 3cfc6a6 on 2026-12-20. The
+tap-step sigma comes from a run of taps_mc alone on the same day, after its window was
+lengthened. The model rows (DNL, INL and the threshold agreement), the jitter estimate and the
+control's flow are not built yet. The clock outputs clk0 and clk8 are specified for at most
+50 fF of load each, the load that the lock bench applies.

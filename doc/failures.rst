@@ -43,7 +43,14 @@ Fixed event near a threshold at ff
    of the fixed phase over that record in 1 ps steps gave at best 58.6 to 68 ps at ff. Two runs
    of the same STOP sweep at phases 64 ps apart put that best phase 20 ps apart, because the
    converter's lock point wanders with the simulator's steps (see below). The phases are now
-   the ones that did best over the recorded runs, which at ff leaves the margin near 55 ps.
+   the ones that did best over the recorded runs. In the CI run of commit 3cfc6a6 they gave
+   48.8 ps (START sweep, tt), 57.2 ps (START sweep, ff) and 51.6 ps (STOP sweep, ff), so the
+   scan's best did not carry over to a run with the event moved.
+
+Tap duty measured past the window
+   In the CI run of commit 3cfc6a6 one of the 20 taps_mc seeds gave no figure at all, because
+   t16's second falling edge came at 14.05 ns, past the 14 ns window, and a failed measure
+   voids the run. The recorded run now ends at 15 ns, which covers a duty of up to 71% at t16.
 
 Converter lock error from the step control
    The converter benches run with a charge tolerance of 1e-12 C, under which the charge of the

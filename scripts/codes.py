@@ -17,23 +17,28 @@ class RecordError(Exception):
     pass
 
 
-def load_record(path, columns):
-    """Read an ngspice wrdata file into named columns."""
+def read_numbers(path, width):
+    """Read a wrdata file of at least two rows and exactly width columns, time first."""
     if not os.path.isfile(path):
         raise RecordError(f"no record at {path}")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise RecordError(f"unreadable record {path}: {error}") from error
-    # wrdata repeats the time column before every vector
-    if data.shape[0] < 2 or data.shape[1] != 2 * len(columns):
-        raise RecordError(f"{path} has {data.shape[1]} columns, expected {2 * len(columns)}")
+    if data.shape[0] < 2 or data.shape[1] != width:
+        raise RecordError(f"{path} has {data.shape[1]} columns, expected {width}")
     if not np.all(np.isfinite(data)):
         raise RecordError(f"{path} holds values that are not numbers")
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
+    if np.any(np.diff(data[:, 0]) < 0):
         raise RecordError(f"{path} has time running backwards")
-    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(columns)}
+    return data
+
+
+def load_record(path, columns):
+    """Read an ngspice wrdata file into named columns."""
+    # wrdata repeats the time column before every vector
+    data = read_numbers(path, 2 * len(columns))
+    return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(columns)}
 
 
 def rising_crossings(time, wave, level):
@@ -181,18 +186,7 @@ LOCK_WINDOW = 50e-9
 
 def load_table(path, columns):
     """Read a wrdata file written with one time column and named vectors."""
-    if not os.path.isfile(path):
-        raise RecordError(f"no record at {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise RecordError(f"unreadable record {path}: {error}") from error
-    if data.shape[0] < 2 or data.shape[1] != 1 + len(columns):
-        raise RecordError(f"{path} has {data.shape[1]} columns, expected {1 + len(columns)}")
-    if not np.all(np.isfinite(data)):
-        raise RecordError(f"{path} holds values that are not numbers")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise RecordError(f"{path} has time running backwards")
+    data = read_numbers(path, 1 + len(columns))
     return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(columns)}
 
 

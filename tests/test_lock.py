@@ -5,20 +5,12 @@ import sys
 from pathlib import Path
 
 import pytest
+from error_records import decay, write_errors
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import lock  # noqa: E402
 
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "lock.py"
-
-
-def write_errors(path, errors):
-    lines = ["cycle error_ps"] + [f"{cycle} {error}" for cycle, error in enumerate(errors, start=1)]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def decay(cycles, start_ps, ratio):
-    return [start_ps * ratio ** cycle for cycle in range(cycles)]
 
 
 def test_first_order_settling_gives_the_known_cycle():

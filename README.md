@@ -25,38 +25,139 @@ The code is `clamp(16 * Ncoarse - Nstart + Nstop, 0, 1023)`. The datasheet in
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, since no layout is extracted
-yet. They were made by the CI run of commit ed02e7a on 2026-12-19 (`bash .ci/run` on a clean
-clone, `signoff run signoff/tdc.toml`), which ended in SIGNOFF OPEN with 10 of 20 rows met and
-took 42 minutes on 8 cores. CPU is ngspice's own analysis time of one run at that corner.
-`signoff/pending` lists what is not met or not built, and CI prints it.
+The figures below come from the CI run of commit 3cfc6a6 on 2026-12-20 (`bash .ci/run` on a
+clean clone on this 8-core machine), with the delay line and charge pump extracted from their
+layouts (capacitance only) and the PFD, samplers, capture and kit cells as schematics. That run
+took 75.5 minutes and 471 CPU-minutes. `signoff/vcdl.toml` and `signoff/charge_pump.toml` ended
+in SIGNOFF PASS (zero DRC errors, LVS match, extraction, and their own rows at every corner), and
+both planted faults were caught. `signoff/tdc.toml` ended in SIGNOFF FAIL, because one taps_mc
+seed gave no figure when t16's second falling edge fell past the bench's 14 ns window. The
+window is now 15 ns, and the tap-step figure below comes from a separate run of that bench alone
+(`signoff sim signoff/tdc.toml taps_mc --samples 20`, same day), which took 37.9 CPU-minutes for
+20 seeds. Every other row that failed stands in `signoff/pending` with its reason.
 
-| Row | Figure | Limit | tt | ss_1v62_m40 | ff_1v98_85 | CPU per run |
+CPU is ngspice's own analysis time of one run inside that CI run, the largest over the corners
+and seeds of the bench, with the bench's time-out beside it.
+
+| Row | Figure | Limit | tt | ss_1v62_m40 | ff_1v98_85 | CPU per run (time-out), min |
 |---|---|---|---|---|---|---|
-| conversion_typical | convert.code_error_max_lsb | 1.5 LSB | 0.48 | | | 25.0 min |
-| start_sweep_monotonic | sweep_start.nonmonotonic_steps | 0 | 0 | 0 | 0 | 27.9 to 28.4 min |
+| lock_cycles | dll_lock.lock_cycles | 100 | 32 | 46 | **no lock, pending** | 16.6 (40) |
+| lock_error | dll_lock.last_tap_error_ps | 15 ps | 9.8 | 14.2 | **23.1, pending** | |
+| lock_before_ready (own) | dll_lock.lock_cycles | 60 | 32 | 46 | **pending** | |
+| relock (own) | dll_relock.relock_cycles | 100 | 19 | 28 | 37 | 17.2 (40) |
+| relock_before_ready (own) | dll_relock.relock_cycles | 60 | 19 | 28 | 37 | |
+| pump_start_current (own) | dll_start.pump_current_ua | at least 5 uA | 19.0 | 8.5 | 31.9 | 8.0 (25) |
+| start_error_ratio (own) | dll_start.error_ratio | 0.5 | 0.039 | 0.026 | 0.022 | |
+| pump_buffer_stability | pump_buffer.phase_margin_deg | 60 deg | 82.2 | 87.4 | 82.3 | 3.0 (15) |
+| tap_step_mismatch | taps_mc.step_std_ps, mean of 20 seeds | 12.5 ps | 7.22 | | | 2.3 in CI at 14 ns, 2.6 alone at 15 ns (10) |
+| saff_settle_time (own) | saff_settle.settle_worst_ns | 1.0 ns | 0.46 | 0.84 | 0.32 | 1.8 (10) |
+| start_sweep_monotonic | sweep_start.nonmonotonic_steps | 0 | 0 | 0 | 0 | 29.6 (70) |
 | start_sweep_codes | sweep_start.missing_fine_codes | 0 | 0 | 0 | 0 | |
-| start_sweep_error | sweep_start.code_error_max_lsb | 1.5 LSB | 0.59 | 0.94 | 0.92 | |
-| stop_sweep_monotonic | sweep_stop.nonmonotonic_steps | 0 | 0 | **4, pending** | 0 | 27.6 to 28.7 min |
-| stop_sweep_codes | sweep_stop.missing_fine_codes | 0 | 0 | **1, pending** | 0 | |
-| stop_sweep_error | sweep_stop.code_error_max_lsb | 1.5 LSB | 0.57 | 0.95 | 0.94 | |
-| power | power.total_mw | 3.0 mW | pending (transistor circuit 1.82 mW, control not yet routed) | | | 23.9 min |
-| lock_cycles | dll_lock.lock_cycles | 100 | 88 | 66 | 92 | 13.5 to 14.2 min |
-| lock_error | dll_lock.last_tap_error_ps | 15 ps | 5.6 | 5.8 | 13.6 | |
-| pump_buffer_stability | pump_buffer.phase_margin_deg | 60 deg | 83.2 | 86.4 | 83.2 | 1.9 to 2.3 min |
-| tap_step_mismatch | taps_mc.step_std_ps, mean of 20 seeds | 12.5 ps | 5.64 | | | 1.7 to 2.3 min |
+| start_sweep_error | sweep_start.code_error_max_lsb | 1.5 LSB | 0.93 | 0.60 | 0.43 | |
+| start_sweep_fixed_margin (own) | sweep_start.fixed_margin_ps | at least 60 ps | **48.8, pending** | 112.2 | **57.2, pending** | |
+| stop_sweep_monotonic | sweep_stop.nonmonotonic_steps | 0 | 0 | 0 | 0 | 29.7 (70) |
+| stop_sweep_codes | sweep_stop.missing_fine_codes | 0 | 0 | 0 | 0 | |
+| stop_sweep_error | sweep_stop.code_error_max_lsb | 1.5 LSB | 0.44 | 0.56 | 0.45 | |
+| stop_sweep_fixed_margin (own) | sweep_stop.fixed_margin_ps | at least 60 ps | 76.7 | 110.3 | **51.6, pending** | |
+| conversion_typical | convert.code_error_max_lsb | 1.5 LSB | 0.52 | | | 25.2 (60) |
+| power | power.total_mw | 3.0 mW | pending (transistor circuit 2.30 mW, control not yet routed) | | | 9.0 (30) |
 | ctrl_reset | ctrl_reset.unknown_outputs | 0 | 0 | | | seconds |
-| line_delay_fast_end (stretch) | vcdl_range.delay_vdd_ns | 4.0 ns | 2.30 | 3.50 | 1.78 | 0.9 to 1.3 min |
-| line_delay_lock_headroom (stretch) | vcdl_range.delay_vdd_m04_ns | 4.5 ns | 2.35 | 3.59 | 1.81 | |
-| line_delay_slow_end (stretch) | vcdl_range.delay_0v4_ns | at least 6.5 ns | 10.2 | 15.5 | 9.24 | |
-| pfd_overlap (stretch) | pump_match.overlap_ps | 250 ps | 235 | **387** | 160 | 2.8 to 3.1 min |
-| pump_mismatch (stretch) | pump_match.mismatch_pct | 2% | 0.17 | 0.21 | 0.30 | |
+| line_delay_headroom (vcdl.toml) | vcdl_headroom.delay_ns | below 5 ns | 2.30 | 3.57 | 1.76 | 0.9 (20) |
+| pump_buffer_margin (charge_pump.toml) | pump_buffer_alone.phase_margin_deg | 60 deg | 82.3 | 79.7 | 80.4 | 0.1 (10) |
 | model rows, ctrl_bench, ctrl_flow rows, jitter | | | not built, pending | | | |
 
-The typical conversion bench converts 0, 1.1, 157.3 and 318.4 ns to codes 0, 4, 503 and 1019,
-and a 330 ns interval to 1023 with overflow. The sweeps give codes 0.07 to 0.6 LSB above
-interval/LSB at tt and up to 0.95 LSB above at ss and ff. The STOP sweep at ss steps back by one
-code at four places and never gives fine code 14, which is not traced yet.
+Stretch rows and design targets, from the same run:
+
+| Row | Limit | tt | ss_1v62_m40 | ff_1v98_85 | CPU per run (time-out), min |
+|---|---|---|---|---|---|
+| lock_cycles_target | 50 cycles | 32 | 46 | no lock | |
+| lock_error_target | 10 ps | 9.8 | **14.2** | no lock | |
+| saff_aperture_sigma, 5 seeds | 3 ps | 1.65 | | | |
+| pump_static_error, 5 seeds | 10 ps | 0.73 to 7.87 | | | 6.3 (15) |
+| pfd_overlap | 250 ps | 216.5 | **353.9** | 133.0 | |
+| pump_mismatch | 2% | 0.054 | 0.018 | 0.065 | |
+| line_delay_fast_end | 4.0 ns | 2.26 | 3.48 | 1.73 | 5.6 (20) |
+| line_delay_lock_headroom | 4.5 ns | 2.30 | 3.57 | 1.76 | |
+| line_delay_slow_end | at least 6.5 ns | 8.39 | 11.65 | 8.04 | |
+
+The loop gain per cycle at lock, from pump_match, is 0.25 at tt, 0.17 at ss_1v62_m40 and 0.41 at
+ff_1v98_85. The sweeps print the last tap's lock error as the converter sees it, a mean of
+-52.6, +29.6 and +47.8 ps at the three corners, against -7.5, about +3 and about -16 ps in
+dll_lock. That gap comes from the converter benches' looser step control and is open in
+`signoff/pending`. At ff_1v98_85 the extracted loop settles near -16 ps and rings with a period
+of about 10 cycles, so it never stays within 15 ps; the design failures describe what was tried.
+
+### Schematic against extracted
+
+The schematic runs below used the line and pump schematics with no wire estimates (`--schematic`,
+same day); the extracted ones are those of the CI run above, and the tap-step sigma is that of the
+separate taps_mc run.
+
+| Figure | Source | tt | ss_1v62_m40 | ff_1v98_85 |
+|---|---|---|---|---|
+| vctrl at lock (V) | schematic | 0.698 | 0.832 | 0.630 |
+| | extracted | 0.743 | 0.892 | 0.665 |
+| Line delay at vctrl = vdd - 0.4 V (ns) | schematic | 1.87 | 2.94 | 1.44 |
+| | extracted | 2.30 | 3.57 | 1.76 |
+| Lock cycles | schematic | no lock | no lock | no lock |
+| | extracted | 32 | 46 | no lock |
+| Last-tap error over the last 20 cycles (ps) | schematic | 25.5 | 17.5 | 27.9 |
+| | extracted | 9.8 | 14.2 | 23.1 |
+| Tap-step sigma, mean of 20 seeds (ps) | schematic | 6.19 | | |
+| | extracted | 7.22 | | |
+
+The PFD's down-pair delay was tuned against the drawn pump, whose switch drives differ from the
+schematic's, so the schematic loop settles about 16 ps early at tt and does not stay within
+15 ps at any corner.
+
+### CPU inside CI
+
+| Bench | Runs | CPU-minutes, all runs |
+|---|---|---|
+| sweep_start, sweep_stop | 6 | 175.2 |
+| dll_relock | 3 | 48.6 |
+| dll_lock | 3 | 44.9 |
+| pump_match (3 corners and 5 seeds) | 8 | 42.8 |
+| taps_mc (20 seeds) | 20 | 33.1 |
+| convert | 1 | 25.2 |
+| planted fault pump_up_down_swap (dll_start) | 3 | 24.6 |
+| dll_start | 3 | 22.6 |
+| vcdl_range | 3 | 16.2 |
+| saff_settle (3 corners and 5 seeds) | 8 | 12.1 |
+| power | 1 | 9.0 |
+| pump_buffer | 3 | 8.0 |
+| vcdl_headroom, pump_buffer_alone | 6 | 2.8 |
+
+That is 465 CPU-minutes of simulation out of 471 in all, against the plan's budget of 330 with the
+drawn core and 45 minutes on 8 cores. The cuts taken are ready on the 64th clk0 edge (with a
+binding row for lock within 60 cycles, still open at ff_1v98_85), a secant search for the line's lock vctrl in pump_match and
+pump_buffer, and a relock window of 55 cycles. The six sweeps alone take 175 CPU-minutes, and
+no cut there kept every slot and corner. The gap stands in `signoff/pending`.
+
+## Crossed corners
+
+`make crossed` runs each block's shortest bench once at the crossings that the supply,
+temperature and passive ranges allow, from `corners/crossed.toml`, which CI does not run. The
+locked corners stay as they are. The figures below are from the run of 2026-12-20 on the drawn
+line and pump (extracted) with the other blocks as schematics, which ended in SIGNOFF PASS. In
+that run pump_buffer and pump_match still found the lock vctrl by bisection, as their decks did
+when the run began. They have since changed to a secant search, which was not run at the
+crossings.
+
+| Corner | Line delay at vdd - 0.4 V (ns) | Line delay at 0.4 V (ns) | Pump buffer margin (deg) | Pump mismatch (%) | PFD overlap (ps) | Sampler settling (ns) | Pump current at start (uA) | Start-up error ratio |
+|---|---|---|---|---|---|---|---|---|
+| Limit | below 5 | above 5 | 60 | 2 | 250, target | 1.0 | 5 | 0.5 |
+| ss_1v98_m40 | 2.06 | 6.30 | 82.4 | 0.01 | 231 | 0.45 | 20.7 | 0.020 |
+| ff_1v62_85 | 2.53 | 10.62 | 82.4 | 0.05 | 209 | 0.50 | 17.0 | 0.032 |
+| ff_1v98_m40 | 1.66 | 5.30 | 82.8 | 0.09 | 141 | 0.32 | 26.5 | 0.017 |
+| sf_1v8_27 | 2.40 | 8.85 | 83.0 | 0.11 | 220 | 0.45 | 19.6 | 0.032 |
+| fs_1v8_27 | 2.25 | 8.16 | 81.7 | 0.03 | 188 | 0.45 | 18.2 | 0.026 |
+| ss_1v62_m40, low RC | 3.41 | 11.65 | 86.5 | 0.02 | **342** | 0.75 | 9.9 | 0.033 |
+| ff_1v98_85, high RC | 1.82 | 8.04 | 83.2 | 0.08 | 141 | 0.34 | 27.7 | 0.019 |
+
+Every row was met at every crossing. The only miss is the PFD overlap target at ss_1v62_m40
+with low RC, 342 ps against 250, which is the same 330 ps that the locked ss corner gives and
+is printed as a stretch row there. The slow end of the line at ff_1v98_m40 has 0.3 ns to spare.
 
 ## Design notes
 
@@ -64,20 +165,43 @@ The delay line is 18 identical current-starved cells, a leading dummy, 16 cells 
 dummy, each tap loaded by three identical tap buffers. The third buffer of every tap drives a
 PFD-input replica and a clock inverter, so the PFD inputs (t0 and t16) and the clock outputs
 (clk0 on t0, clk8 on t8) see the same load as every other tap, and the clock wiring outside the
-core cannot shift the lock point. The charge pump copies its currents from the line bias, plus a
-small floor from a kit poly resistor, and steers them between vctrl and a dummy node that a
-unity-gain buffer holds at vctrl. The PFD's inputs stay closed in reset and open together on a
-t8 edge, so the loop always starts from its shortest delay and pairs the right edges.
+core cannot shift the lock point. The line's bias generator runs at four times the density of
+the cells' own mirrors, so that its nodes follow vctrl within a cycle. The charge pump copies its
+currents from the line bias, plus a small floor from a kit poly resistor, and steers them
+between vctrl and a dummy node that a unity-gain buffer holds at vctrl. The PFD's inputs stay
+closed in reset and open together on a t8 edge, so the loop always starts from its shortest
+delay and pairs the right edges.
 
 Each interpolator is a kit flip-flop that captures the first event edge and a strobe buffer that
-clocks 16 StrongARM sense amplifiers with NAND latches. The control is synthesisable
-SystemVerilog. In the transistor benches it runs in Icarus through ngspice's d_cosim, behind
-bridges with explicit 10 ps delays, and drives the arm inputs of the core through kit buffers.
+clocks 16 sense-amplifier flip-flops. Each sampler is a StrongARM stage with a second ground path
+for its regenerative pair, switched on by a late clock after the input phase, and a symmetric
+SR latch. An output left at mid-rail by an input that moves during the evaluation therefore
+still completes. The control is synthesisable SystemVerilog. In the transistor benches it runs
+in Icarus through ngspice's d_cosim, behind bridges with explicit 10 ps delays, and drives the
+arm inputs of the core through kit buffers.
 
 Sizing comes from `sizing/gm_id.py` (gm/ID, ID/W, ft and gds tables of nfet_01v8 and
 pfet_01v8) and `sizing/cell_delay.py` (delay of one loaded cell against vctrl at the three
 corners). Their tables are committed under `sizing/tables/`. Run `make tables` to write them
 again.
+
+## Layout
+
+`layout/draw.py` draws the delay line (vcdl) and the charge pump with its buffer and loop
+capacitor (charge_pump) in gdstk, and `make` writes them to `build/layout/`. The line is one row
+of 18 identical delay cells in one orientation, and every tap's three buffers, PFD-input replica
+and clock inverter sit in the same pitch under its cell. The pump's up and down sources are
+interdigitated, and the loop capacitor is four identical MIM units. Every port is labelled on
+metal in the top cell. The drawn blocks replace their schematics in `signoff/tdc.toml` and are
+simulated as extracted (capacitance only), and `signoff/vcdl.toml` and `signoff/charge_pump.toml`
+check each one alone for DRC, LVS and its own row at every corner.
+
+| Block | Size | Picture |
+|---|---|---|
+| vcdl | 441.95 by 24.05 um | `doc/layout_vcdl.png` |
+| charge_pump | 54.72 by 23.02 um | `doc/layout_charge_pump.png` |
+
+The two pictures are written by `layout/draw.py --pictures doc`.
 
 The design review and its findings are in `doc/design_review.rst`, and each design failure met
 on the way is in `doc/failures.rst`.
@@ -85,15 +209,17 @@ on the way is in `doc/failures.rst`.
 ## Using it
 
 You need the tools of the machine this project was built on: ngspice 45 with its XSPICE code
-models and d_cosim, Icarus Verilog, Verilator, Yosys with read_slang, Python 3 with NumPy, the
-SKY130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last
+models and d_cosim, Icarus Verilog, Verilator, Yosys with read_slang, Magic, Netgen, KLayout's
+Python module, Python 3 with NumPy and gdstk, the SKY130A kit under `$PDK_ROOT`, and `signoff`,
+the project's sign-off command. Only a run whose last
 line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items, and each of
 them stands in `signoff/pending` with its reason.
 
 Two commands set up and run it:
 
     make demo    # the typical conversion bench, printing its codes
-    make test    # the project's tests, then signoff run on every configuration in signoff/
+    make test    # the project's tests and signoff run on every configuration in signoff/
+    make crossed # each block's shortest bench at the crossed corners, outside CI
 
 `make test` is the test command that continuous integration runs.
 
@@ -102,10 +228,12 @@ Two commands set up and run it:
 | Folder | Contents |
 |---|---|
 | `spice/` | One hand-written subcircuit a block |
+| `layout/` | The gdstk script of the drawn core |
 | `rtl/` | The conversion control and its co-simulation wrapper |
 | `benches/` | ngspice decks, one a figure group, and the converter fixture they share |
 | `scripts/` | Measurements run after the benches, and the control's reset test |
 | `sizing/` | gm/ID and delay table generators, and the tables they wrote |
 | `tests/` | pytest tests of the measurements, the control's directed testbench |
-| `signoff/` | The sign-off configuration, its locked limits and the pending list |
+| `signoff/` | The sign-off configurations, their locked limits and the pending list |
+| `corners/` | The crossed-corner configuration, which CI does not run |
 | `doc/` | Datasheet, design review and design failures |
