@@ -156,8 +156,9 @@ crossings.
 | ff_1v98_85, high RC | 1.82 | 8.04 | 83.2 | 0.08 | 141 | 0.34 | 27.7 | 0.019 |
 
 Every row was met at every crossing. The only miss is the PFD overlap target at ss_1v62_m40
-with low RC, 342 ps against 250, which is the same 330 ps that the locked ss corner gives and
-is printed as a stretch row there. The slow end of the line at ff_1v98_m40 has 0.3 ns to spare.
+with low RC, 342 ps against 250, close to the 354 ps that the locked ss corner gives in the CI
+run, where it is printed as a stretch row. The slow end of the line at ff_1v98_m40 has 0.3 ns
+to spare.
 
 ## Design notes
 
