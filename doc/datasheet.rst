@@ -88,8 +88,8 @@ interpolators are armed again one cycle after ``valid``. An event that arrives w
 interpolator is not armed is ignored, so you must space conversions by at least six reference
 periods after STOP. After ``rst_n`` rises, ``ready`` rises on the 64th ``clk_out`` edge, and
 events before that are ignored. The loop locks within 50 cycles at tt and ss_1v62_m40 after
-extraction; at ff_1v98_85 its last tap still rings about 16 ps early after 70 cycles, which is
-open (see Performance).
+extraction (CI run of commit 3cfc6a6). At ff_1v98_85 its last tap still rings about 16 ps early
+after 70 cycles, which is open (see Performance).
 
 Performance
 -----------

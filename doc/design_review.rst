@@ -141,7 +141,9 @@ Third review
 ------------
 
 The third review read a CI run on a clean clone on a slower machine and the schematic results
-of the first full runs. Each case below comes from that run or from its traces.
+of the first full runs. Each case below comes from that run or from its traces, except DR-21 to
+DR-23, DR-27 and DR-28, which concern the control's flow, its bench and the model, none of which
+is built yet.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +229,41 @@ of the first full runs. Each case below comes from that run or from its traces.
        driving the input and reading nets of the charge_pump level that survive extraction.
      - ``pump_buffer_stability`` in ``signoff/tdc.toml`` and ``pump_buffer_margin`` in
        ``signoff/charge_pump.toml``, both on the extracted pump
+   * - DR-21
+     - The power bench read the control's power from a file that another bench writes, so the
+       row depended on the order in which benches run.
+     - serious
+     - ``make`` builds the routed control before sign-off, and the power bench reads that
+       build's report.
+     - ``power`` (pending, the control's flow is not built)
+   * - DR-22
+     - A STOP more than one period before START is held until START's code is known, and a
+       real STOP up to about 20 ns after START is then lost: 30 of 80 tries ended in overflow.
+     - minor
+     - To be changed in the logic, or stated exactly in the datasheet and checked by the bench
+       around the model.
+     - ``ctrl_bench`` (pending)
+   * - DR-23
+     - valid rises 3 to 5 clk0 edges after the later event, depending on its phase, where the
+       datasheet says the fourth.
+     - minor
+     - Latency to be stated exactly in the datasheet and checked by the bench around the model.
+     - ``ctrl_bench`` (pending)
+   * - DR-27
+     - A model that shortens the last bin by a fixed 15 ps, while the circuit's thresholds
+       carry the real static error, is off by 15 ps plus that error at tt, at or past the
+       0.05 LSB limit by construction.
+     - serious
+     - For the threshold comparison at tt the model takes the static error from the same
+       locked-core run that finds the circuit's thresholds; for DNL and INL it takes 15 ps with
+       the worse sign.
+     - ``model_thresholds``, ``dnl_rms``, ``inl_rms`` (pending, the model is not built)
+   * - DR-28
+     - One Liberty for each flow corner cannot give setup at both slow files, hold at the fast
+       one and power at typical from the flow's own reports, and a missing power report at tt
+       fails the row.
+     - serious
+     - After routing, the flow script runs OpenSTA once for each Liberty: setup at
+       ss_n40C_1v60 and ss_100C_1v60, hold at ff_n40C_1v95, power at tt_025C_1v80 with the
+       activity of a run at 200 MHz and one million conversions a second.
+     - ``ctrl_setup``, ``ctrl_hold``, ``power`` (pending, the flow is not built)

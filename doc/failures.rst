@@ -52,6 +52,11 @@ Tap duty measured past the window
    t16's second falling edge came at 14.05 ns, past the 14 ns window, and a failed measure
    voids the run. The recorded run now ends at 15 ns, which covers a duty of up to 71% at t16.
 
+START sweep ended on an unpaired START
+   With the fixed STOP moved to its per-corner phase, the START sweep's 33rd START edge came
+   0.5 to 0.7 ns before the end of its 32 slots, and codes.py refused 33 START edges against
+   32 STOP edges at ss_1v62_m40. The run now ends 2 ns earlier, 7 ns after the last valid.
+
 Converter lock error from the step control
    The converter benches run with a charge tolerance of 1e-12 C, under which the charge of the
    loop's devices no longer limits the time step. The pump pulses are then integrated on a
@@ -65,6 +70,11 @@ Converter lock error from the step control
    cost 3.4 times as much, which would put a sweep near 90 CPU-minutes against the 35 allowed
    for one run. The benches keep 1e-12 C and print the figure, and ``signoff/pending`` carries
    the gap.
+
+Secant search started from no voltage
+   The first secant search in pump_match and pump_buffer chose its starting vctrl with the
+   conditional operator, which ngspice's let does not take. The starting value was never set,
+   every step ran at the same vctrl, and the search gave up. The start is now set by if blocks.
 
 Delay line
 ----------
