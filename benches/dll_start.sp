@@ -2,7 +2,7 @@ DLL start-up from a supply ramp
 .include spice/vcdl.spice
 .include spice/charge_pump.spice
 .include spice/dll.spice
-.options method=trap bypass=1
+.options method=trap bypass=1 klu
 .param ramp=1u
 .param clock_start={ramp + 20n}
 .param release={clock_start + 18.8n}
@@ -49,7 +49,7 @@ set num_threads=1
 save v(rst_n) v(xdut.vctrl) v(xdut.xline.t0) v(xdut.xline.t16) i(vpump_meter)
 let half = supply / 2
 let period = 5n
-let cycles = 60
+let cycles = 45
 
 * ramp, hold and release in one transient from 0 V
 * Let the step grow to 2 ns, where nothing switches. A tt run of this bench with the 50 ps cap

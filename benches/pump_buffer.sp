@@ -1,7 +1,7 @@
 Pump buffer phase margin at the lock vctrl
 .include spice/vcdl.spice
 .include spice/charge_pump.spice
-.options method=trap bypass=1
+.options method=trap bypass=1 klu
 .csparam supply={vdd}
 
 * supply and line control
@@ -30,21 +30,26 @@ xpump 0 high 0 high high vbn vctrl vdd 0 charge_pump
 vinput vctrl 0 dc {vdd/2} ac 1
 
 .control
+set num_threads=1
 save v(xline.t0) v(xline.t16)
-* Search vctrl by secant until t0 to t16 is one period within 10p on the second edge, from the
-* lock vctrl that the drawn line gives at the locked corner of this supply and a point 25 mV
-* above it. The follower's margin hardly moves over the
-* 1 mV that 10 ps of line delay takes. A second edge that never reaches t16 in the window counts as two periods.
+* Search vctrl until t0 to t16 is one period within 10 ps on the second edge. The follower's margin
+* hardly moves over the 1 mV that 10 ps of line delay takes. The search starts from the lock vctrl
+* that pump_match found at the locked corner of this supply in the CI run of 14b36d1, takes its
+* second trial by a Newton step on the kd_ns_per_v printed there and goes on by secant. A second
+* edge that never reaches t16 in the window counts as two periods.
 let half = supply / 2
 let period = 5n
-let previous_v = 0.74
+let current_v = 0.738931
+let slope = -15.4e-9
 if supply < 1.7
-  let previous_v = 0.89
+  let current_v = 0.889634
+  let slope = -13.6e-9
 end
 if supply > 1.9
-  let previous_v = 0.665
+  let current_v = 0.660315
+  let slope = -16.9e-9
 end
-let current_v = previous_v + 0.025
+let previous_v = 0
 let previous_delay = 0
 let current_delay = 0
 let next_v = 0
@@ -52,37 +57,39 @@ let trial = -1
 let step = 0
 let lock = 0
 while step < 10
-  if step = 0
-    alter vline dc = $&previous_v
-  else
-    alter vline dc = $&current_v
-  end
+  alter vline dc = $&current_v
   tran 50p 14n
   let trial = -1
   meas tran trial trig v(xline.t0) val=$&half rise=2 targ v(xline.t16) val=$&half rise=2
   if trial <= 0
     let trial = 2 * period
   end
+  let current_delay = trial
   let delay_ns = trial * 1e9
-  echo "secant step $&step, line delay $&delay_ns ns"
+  echo "secant step $&step, vctrl $&current_v V, line delay $&delay_ns ns"
+  if abs(current_delay - period) < 10p
+    break
+  end
+
+  * Newton step on the first trial, secant after it
   if step = 0
-    let previous_delay = trial
+    let next_v = current_v - (current_delay - period) / slope
   else
-    let current_delay = trial
-    if abs(current_delay - period) < 10p
-      break
+    if current_delay = previous_delay
+      echo "Error: two trials gave the same line delay"
+      quit 1
     end
     let next_v = current_v - (current_delay - period) * (current_v - previous_v) / (current_delay - previous_delay)
-    if next_v < 0.4
-      let next_v = 0.4
-    end
-    if next_v > supply - 0.1
-      let next_v = supply - 0.1
-    end
-    let previous_v = current_v
-    let previous_delay = current_delay
-    let current_v = next_v
   end
+  if next_v < 0.4
+    let next_v = 0.4
+  end
+  if next_v > supply - 0.1
+    let next_v = supply - 0.1
+  end
+  let previous_v = current_v
+  let previous_delay = current_delay
+  let current_v = next_v
   destroy all
   let step = step + 1
 end

@@ -3,7 +3,7 @@ Sampler settling through the decision point
 .include spice/vcdl.spice
 .include spice/vcdl_cell.spice
 .include spice/tap_buffer.spice
-.options method=trap noinit
+.options method=trap klu noinit
 .csparam supply={vdd}
 
 * supplies

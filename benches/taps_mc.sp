@@ -1,7 +1,7 @@
 Tap steps at one period
 
 .include spice/vcdl.spice
-.options method=trap bypass=1 noinit
+.options method=trap bypass=1 klu noinit
 .csparam supply={vdd}
 
 * supply and control
@@ -36,47 +36,55 @@ set num_threads=1
 let half = supply / 2
 let period = 5n
 
-* Search vctrl by secant until t0 to t16 is one period within 1 ps on the second edge, from two
-* points about the typical lock vctrl of the line as drawn, and keep the last run as the record.
-* A second edge that never reaches t16 in the window counts as a delay of two periods.
+* Search vctrl until t0 to t16 is one period within 1 ps on the second edge, and keep the last run
+* as the record. The search starts from the median lock vctrl of the 20 seeds in the CI run of
+* 14b36d1, which mismatch puts 4.7 mV above the lock that this deck finds at tt without mismatch.
+* It takes its second trial by a Newton step on the kd_ns_per_v that pump_match printed at tt and
+* goes on by secant. A second edge that never reaches t16 in the window counts as a delay of two
+* periods.
 save v(xline.t0) v(xline.t1) v(xline.t2) v(xline.t3) v(xline.t4) v(xline.t5) v(xline.t6) v(xline.t7) v(xline.t8) v(xline.t9) v(xline.t10) v(xline.t11) v(xline.t12) v(xline.t13) v(xline.t14) v(xline.t15) v(xline.t16) v(start_d0) v(start_db0) v(start_d1) v(start_db1) v(start_d2) v(start_db2) v(start_d3) v(start_db3) v(start_d4) v(start_db4) v(start_d5) v(start_db5) v(start_d6) v(start_db6) v(start_d7) v(start_db7) v(start_d8) v(start_db8) v(start_d9) v(start_db9) v(start_d10) v(start_db10) v(start_d11) v(start_db11) v(start_d12) v(start_db12) v(start_d13) v(start_db13) v(start_d14) v(start_db14) v(start_d15) v(start_db15) v(xline.start_d16) v(xline.start_db16)
-let previous_v = 0.73
-let current_v = 0.755
+let current_v = 0.7422
+let slope = -15.4e-9
+let previous_v = 0
 let previous_delay = 0
 let current_delay = 0
 let next_v = 0
 let trial = -1
 let step = 0
 while step < 8
-  if step = 0
-    alter vcontrol dc = $&previous_v
-  else
-    alter vcontrol dc = $&current_v
-  end
+  alter vcontrol dc = $&current_v
   tran 20p 15n 0 20p
   let trial = -1
   meas tran trial trig v(xline.t0) val=$&half rise=2 targ v(xline.t16) val=$&half rise=2
   if trial <= 0
     let trial = 2 * period
   end
+  let current_delay = trial
+  let delay_ns = trial * 1e9
+  echo "secant step $&step, vctrl $&current_v V, line delay $&delay_ns ns"
+  if abs(current_delay - period) < 1p
+    break
+  end
+
+  * Newton step on the first trial, secant after it
   if step = 0
-    let previous_delay = trial
+    let next_v = current_v - (current_delay - period) / slope
   else
-    let current_delay = trial
-    if abs(current_delay - period) < 1p
-      break
+    if current_delay = previous_delay
+      echo "Error: two trials gave the same line delay"
+      quit 1
     end
     let next_v = current_v - (current_delay - period) * (current_v - previous_v) / (current_delay - previous_delay)
-    if next_v < 0.4
-      let next_v = 0.4
-    end
-    if next_v > supply - 0.4
-      let next_v = supply - 0.4
-    end
-    let previous_v = current_v
-    let previous_delay = current_delay
-    let current_v = next_v
   end
+  if next_v < 0.4
+    let next_v = 0.4
+  end
+  if next_v > supply - 0.4
+    let next_v = supply - 0.4
+  end
+  let previous_v = current_v
+  let previous_delay = current_delay
+  let current_v = next_v
   destroy all
   let step = step + 1
 end

@@ -1,7 +1,7 @@
 Line delay at vctrl = vdd - 0.4 V
 
 .include spice/vcdl.spice
-.options method=trap bypass=1 noinit
+.options method=trap bypass=1 klu noinit
 .csparam supply={vdd}
 
 * phase detector input stage

@@ -1,7 +1,7 @@
 VCDL delay range
 
 .include spice/vcdl.spice
-.options method=trap bypass=1 noinit
+.options method=trap bypass=1 klu noinit
 .csparam supply={vdd}
 
 * supply and control
@@ -36,6 +36,7 @@ set num_threads=1
 save v(clk0) v(xline.t0) v(xline.t1) v(xline.t2) v(xline.t3) v(xline.t4) v(xline.t5) v(xline.t6) v(xline.t7) v(xline.t8) v(xline.t9) v(xline.t10) v(xline.t11) v(xline.t12) v(xline.t13) v(xline.t14) v(xline.t15) v(xline.t16)
 let half = supply / 2
 let period = 5n
+* Each window ends at least 1 ns after the last edge measured in it at ss_1v62_m40.
 
 * shortest delay, vctrl at vdd
 tran 20p 16n 0 10p
@@ -51,7 +52,7 @@ end
 * vctrl at vdd - 0.4 with a 40 % reference
 alter vcontrol dc = $&supply - 0.4
 alter @vreference[pulse] = [ 0 $&supply 1n 100p 100p 1.9n 5n ]
-tran 20p 17n 0 10p
+tran 20p 16n 0 10p
 let delay = -1
 meas tran delay trig v(xline.t0) val=$&half rise=3 targ v(xline.t16) val=$&half rise=3
 if delay > 0
@@ -92,7 +93,7 @@ end
 
 * vctrl at vdd - 0.4 with a 60 % reference
 alter @vreference[pulse] = [ 0 $&supply 1n 100p 100p 2.9n 5n ]
-tran 20p 17n 0 10p
+tran 20p 15n 0 10p
 let duty_max = 0
 let missing = 0
 foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
@@ -119,7 +120,7 @@ end
 * then slower than half a period, so the line swallows later edges of the 200 MHz reference.
 alter vcontrol dc = 0.4
 alter @vreference[pulse] = [ 0 $&supply 1n 100p 100p 2.4n 5n ]
-tran 20p 40n 0 10p
+tran 20p 18n 0 10p
 let delay = -1
 meas tran delay trig v(xline.t0) val=$&half rise=1 targ v(xline.t16) val=$&half rise=1
 if delay > 0

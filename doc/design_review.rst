@@ -201,7 +201,7 @@ DR-23, DR-27 and DR-28, which concern the control's flow, its bench and the mode
        ramp.
      - serious
      - ``dll_start``: supply ramp from 0 with rst_n low, pump current after the ramp, and the
-       error's reduction over the first 60 cycles after release.
+       error's reduction over the first 45 cycles after release.
      - ``pump_start_current``, ``start_error_ratio``, ``fault_pump_up_down_swap``
    * - DR-24
      - The CI budget did not add up: the bench table's own estimates summed to about 460

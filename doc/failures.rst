@@ -71,6 +71,19 @@ Converter lock error from the step control
    for one run. The benches keep 1e-12 C and print the figure, and ``signoff/pending`` carries
    the gap.
 
+Converter lock point moved by each conversion
+   The START sweep at tt held t16 between -160 and +50 ps of one period from cycle to cycle,
+   and a probe of its first three conversions on 2026-12-21, with vctrl and the pump drives
+   recorded, showed why. vctrl rose by about 7 mV over the two cycles after each START and
+   STOP and fell back over the next four, and t16 followed it by up to 150 ps. The pump's
+   pulses last 200 to 400 ps, and at the converter's charge tolerance the time step stays
+   near its 100 ps maximum, so each pulse is integrated on two to four time points. The
+   events of a conversion (hits, strobes, arms) add breakpoints that move those points, and
+   the charge integrated in those cycles changes with them. The codes carry this as a
+   numerical error of up to about half an LSB. Finer steps across the pump's pulses would
+   cost CPU that CI does not have, so the error stays in ``signoff/pending`` under
+   converter_lock_error.
+
 Secant search started from no voltage
    The first secant search in pump_match and pump_buffer chose its starting vctrl with the
    conditional operator, which ngspice's let does not take. The starting value was never set,
@@ -374,3 +387,36 @@ Jitter from the output noise at a switching point
    gave 3.7 ps a cell, because that noise carries the full DC gain, which a passing edge never
    sees. The estimate now refers each stage's noise to its input over the band that its own
    delay sets and divides by the input slope, which gives 0.06 ps a cell.
+
+Bench time
+----------
+
+Block benches searched from a fixed offset
+   pump_buffer, pump_match and taps_mc began their search for the lock vctrl at a corner's
+   estimate and at a second point 25 mV above it, and tested the delay against its tolerance
+   only from the second trial on. At the nominal corners the first trial was often within the
+   tolerance already, and the 25 mV step moved the delay by 0.3 to 0.4 ns, so each search took
+   three to six line transients. The searches now start from the lock vctrl of the CI run of
+   14b36d1, test the first trial, and take the second by a Newton step on the line's slope at
+   the corner, which leaves one transient at the nominal corners and two or three under
+   mismatch. vcdl_range had no search, and its fixed windows were cut to end 1 ns after the last
+   edge that each measures at ss_1v62_m40.
+
+Block and loop benches on the default solver
+   Only the converter and model decks asked for KLU. The loop and block benches ran ngspice's
+   default sparse solver, which took 1.4 to 1.9 times as long for the same deck (dll_lock at tt
+   820 s against 536 s, dll_start 391 s against 212 s, pump_buffer 136 s against 94 s). Every
+   transient bench now uses KLU, except jitter, whose .noise analysis KLU breaks. The loop's
+   figures moved within their scatter from run to run: dll_lock's last-tap error at tt went
+   from 9.8 to 12.0 ps and at ss_1v62_m40 from 14.2 to 10.0 ps, with the same lock cycles.
+
+Pump match static error tied to the exact lock vctrl
+   Two pump_match runs of the same seed at lock vctrl 19 uV apart, about 0.3 ps of line delay,
+   gave static errors of 7.87 and 8.20 ps, and a rerun at the first vctrl gave 7.87 ps again. The
+   held pump currents move by 2 to 11 nA over that step, about 20 times what the bias shift
+   explains, so the printed static error carries about 0.3 ps of scatter from the search.
+
+Start-up bench longer than the loop needs
+   dll_start ran 60 cycles after release, while the slowest corner, ss_1v62_m40, locks in about
+   46. The ratio is now taken over cycles 41 to 45, where ss_1v62_m40 gave 0.08 in a run of
+   2026-12-21, against 0.5.

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from lock import read_errors
 
-CYCLES = 60
+CYCLES = 45
 LATE_CYCLES = 5
 
 # Reset holds the line at its shortest delay, at most 4 ns against the 5 ns period, so the

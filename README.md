@@ -155,27 +155,24 @@ take 185 CPU-minutes, and no cut there kept every slot and corner. The gap stand
 
 `make crossed` runs each block's shortest bench once at the crossings that the supply,
 temperature and passive ranges allow, from `corners/crossed.toml`, which CI does not run. The
-locked corners stay as they are. The figures below are from the run of 2026-12-20 on the drawn
-line and pump (extracted) with the other blocks as schematics, which ended in SIGNOFF PASS. In
-that run pump_buffer and pump_match still found the lock vctrl by bisection, as their decks did
-when the run began. They have since changed to a secant search, which was not run at the
-crossings.
+locked corners stay as they are. The figures below are from the run of 2026-12-21 (`signoff run
+corners/crossed.toml` on the tree of this commit) on the drawn line and pump (extracted) with the
+other blocks as schematics, which ended in SIGNOFF PASS.
 
 | Corner | Line delay at vdd - 0.4 V (ns) | Line delay at 0.4 V (ns) | Pump buffer margin (deg) | Pump mismatch (%) | PFD overlap (ps) | Sampler settling (ns) | Pump current at start (uA) | Start-up error ratio |
 |---|---|---|---|---|---|---|---|---|
 | Limit | below 5 | above 5 | 60 | 2 | 250, target | 1.0 | 5 | 0.5 |
-| ss_1v98_m40 | 2.06 | 6.30 | 82.4 | 0.01 | 231 | 0.45 | 20.7 | 0.020 |
-| ff_1v62_85 | 2.53 | 10.62 | 82.4 | 0.05 | 209 | 0.50 | 17.0 | 0.032 |
-| ff_1v98_m40 | 1.66 | 5.30 | 82.8 | 0.09 | 141 | 0.32 | 26.5 | 0.017 |
-| sf_1v8_27 | 2.40 | 8.85 | 83.0 | 0.11 | 220 | 0.45 | 19.6 | 0.032 |
-| fs_1v8_27 | 2.25 | 8.16 | 81.7 | 0.03 | 188 | 0.45 | 18.2 | 0.026 |
-| ss_1v62_m40, low RC | 3.41 | 11.65 | 86.5 | 0.02 | **342** | 0.75 | 9.9 | 0.033 |
-| ff_1v98_85, high RC | 1.82 | 8.04 | 83.2 | 0.08 | 141 | 0.34 | 27.7 | 0.019 |
+| ss_1v98_m40 | 2.06 | 6.30 | 82.4 | 0.06 | 216 | 0.45 | 20.7 | 0.017 |
+| ff_1v62_85 | 2.53 | 10.61 | 82.4 | 0.11 | 178 | 0.50 | 17.0 | 0.034 |
+| ff_1v98_m40 | 1.66 | 5.29 | 82.8 | 0.10 | 161 | 0.32 | 26.5 | 0.016 |
+| sf_1v8_27 | 2.40 | 8.84 | 83.0 | 0.10 | 196 | 0.45 | 19.6 | 0.034 |
+| fs_1v8_27 | 2.25 | 8.16 | 81.7 | 0.05 | 214 | 0.45 | 18.2 | 0.028 |
+| ss_1v62_m40, low RC | 3.41 | 11.64 | 86.5 | 0.004 | **354** | 0.75 | 9.9 | 0.037 |
+| ff_1v98_85, high RC | 1.82 | 8.04 | 83.2 | 0.04 | 133 | 0.34 | 27.7 | 0.021 |
 
 Every row was met at every crossing. The only miss is the PFD overlap target at ss_1v62_m40
-with low RC, 342 ps against 250, close to the 354 ps that the locked ss corner gives in the CI
-run, where it is printed as a stretch row. The slow end of the line at ff_1v98_m40 has 0.3 ns
-to spare.
+with low RC, 354 ps against 250, the same as the locked ss corner gives in CI, where it is
+printed as a stretch row. The slow end of the line at ff_1v98_m40 has 0.29 ns to spare.
 
 ## Design notes
 
