@@ -123,7 +123,7 @@ tt_025C_1v80 with the switching activity of a gate-level run at that rate.
 Performance
 -----------
 
-Every figure below comes from the CI run of commit 14b36d1 on 2026-12-20 (``bash .ci/run`` on
+Every figure below comes from the CI run of commit 96c4d9b on 2026-12-21 (``bash .ci/run`` on
 a clean clone). The delay line and the charge pump with its buffer and loop capacitor are
 extracted from their layouts (capacitance only), and the PFD, the interpolators and the kit cells
 are schematics. The model's parameters come from the extracted line and the schematic samplers
@@ -140,21 +140,21 @@ at the same corner and seed. A figure marked open stands in ``signoff/pending``.
      - Source
    * - Lock from reset (cycles)
      - 100
-     - 32
+     - 33
      - 46
      - no lock in 70, open
      - dll_lock, extracted line and pump
    * - Last tap against one period after lock (ps)
      - 15
-     - 9.8
-     - 14.2
-     - 23.1, open
+     - 12.0
+     - 10.0
+     - 20.6, open
      - dll_lock, extracted line and pump
    * - Relock after a one-period rst_n pulse (cycles)
      - 100
      - 19
      - 28
-     - 37
+     - 33
      - dll_relock, extracted line and pump
    * - Pump current after the supply ramp (uA)
      - at least 5
@@ -164,9 +164,9 @@ at the same corner and seed. A figure marked open stands in ``signoff/pending``.
      - dll_start, extracted line and pump
    * - Error after release against the first cycle
      - 0.5
-     - 0.039
-     - 0.026
-     - 0.022
+     - 0.036
+     - 0.055
+     - 0.023
      - dll_start, extracted line and pump
    * - Pump buffer phase margin (deg)
      - 60
@@ -284,12 +284,12 @@ Curves
 .. figure:: lock_from_reset.png
 
    Last tap against one period from reset at the three corners, extracted line and pump
-   (dll_lock, CI run of commit 14b36d1).
+   (dll_lock, CI run of commit 96c4d9b).
 
 .. figure:: start_sweep.png
 
    Codes with START swept over one period in half-LSB steps, extracted core (sweep_start,
-   CI run of commit 14b36d1).
+   CI run of commit 96c4d9b).
 
 .. figure:: dnl_inl.png
 

@@ -194,7 +194,10 @@ DR-23, DR-27 and DR-28, which concern the control's flow, its bench and the mode
      - serious
      - The sweeps print the last tap's lock error. Three step controls were tried (design
        failures, "Converter lock error from the step control"); none came within 5 ps of
-       dll_lock at a cost that fits one run in 35 CPU-minutes.
+       dll_lock at a cost that fits one run in 35 CPU-minutes. A probe of the first
+       conversions found the error moving by up to 150 ps with each conversion, because the
+       pump's pulses fall on two to four time points (design failures, "Converter lock point
+       moved by each conversion").
      - ``lock_error_ps`` printed by the sweeps; open in ``signoff/pending``
    * - DR-20
      - The pump's bias once latched at zero current, and no row showed start-up from a supply
@@ -209,8 +212,9 @@ DR-23, DR-27 and DR-28, which concern the control's flow, its bench and the mode
      - serious
      - Cuts taken: ready on the 64th clk0 edge with a row holding lock below it, a secant
        search in pump_match and pump_buffer from the drawn line's lock vctrl, a shorter relock
-       window. The whole CI is still over 330 CPU-minutes; the figure is in the README and the
-       gap in ``signoff/pending``.
+       window, then KLU in the loop and block benches and searches started from the last CI
+       run's lock with a Newton step (634 down to 509 CPU-minutes in CI). The whole CI is still
+       over its budget; the figure is in the README and the gap in ``signoff/pending``.
      - CI on a clean clone, the README's CPU column
    * - DR-25
      - The relock window must hold lock from reset, settled cycles, the pulse and a full

@@ -379,6 +379,16 @@ False alarm on a sampler output
    A sampler output measured at -3.9 nV tripped the -1 that marked an unmeasured crossing. The
    marker is now -100.
 
+Code density of exactly zero at one seed (open)
+   The model's code density gave a DNL and INL of exactly 0 at ss_1v62_m40 seed 1 in the CI runs
+   of commits 14b36d1 and 96c4d9b, with cell delays from 298 to 326 ps. With 64 clock phases a
+   period the phases fall 78.125 ps apart, four to an LSB, and a code's count is the sum, over
+   the phases, of the width of the bin that lies that many codes after the phase's own bin.
+   When every bin holds exactly four phases, that sum is the same for every code, and the
+   second-order DNL that the sliding scale leaves is not seen. The other seeds gave 0.0001 to
+   0.003 LSB, the size that this second-order term predicts, so the rows are far from their
+   limits, but the method reads low. A finer set of phases would resolve it at a higher cost in density time.
+
 Noise
 -----
 

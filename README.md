@@ -25,49 +25,49 @@ The code is `clamp(16 * Ncoarse - Nstart + Nstop, 0, 1023)`. The datasheet in
 
 ## Results
 
-The figures below come from the CI run of commit 14b36d1 on 2026-12-20 (`bash .ci/run` on a
+The figures below come from the CI run of commit 96c4d9b on 2026-12-21 (`bash .ci/run` on a
 clean clone on this 8-core machine), with the delay line and charge pump extracted from their
 layouts (capacitance only) and the PFD, samplers, capture and kit cells as schematics. That run
-took 106 minutes and 634 CPU-minutes of user time. `signoff/vcdl.toml` and
+took 80 minutes and 509 CPU-minutes of user time. `signoff/vcdl.toml` and
 `signoff/charge_pump.toml` ended in SIGNOFF PASS (zero DRC errors, LVS match, extraction, and
 their own rows at every corner), and `signoff/tdc.toml` ended in SIGNOFF OPEN, with every failing
 row on `signoff/pending`. All three planted faults of `signoff/tdc.toml` were caught.
 
 CPU is ngspice's own analysis time of one run inside that CI run, the largest over the corners
 and seeds of the bench, with the bench's time-out beside it. The model bench's figure adds the
-analysis time of its three decks, and its code density adds about 1.5 CPU-minutes a run.
+analysis time of its three decks, and its code density adds about 2.5 CPU-minutes a run.
 
 | Row | Figure | Limit | tt | ss_1v62_m40 | ff_1v98_85 | CPU per run (time-out), min |
 |---|---|---|---|---|---|---|
-| lock_cycles | dll_lock.lock_cycles | 100 | 32 | 46 | **no lock, pending** | 21.5 (45) |
-| lock_error | dll_lock.last_tap_error_ps | 15 ps | 9.8 | 14.2 | **23.1, pending** | |
-| lock_before_ready (own) | dll_lock.lock_cycles | 60 | 32 | 46 | **pending** | |
-| relock (own) | dll_relock.relock_cycles | 100 | 19 | 28 | 37 | 16.2 (40) |
-| relock_before_ready (own) | dll_relock.relock_cycles | 60 | 19 | 28 | 37 | |
-| pump_start_current (own) | dll_start.pump_current_ua | at least 5 uA | 19.0 | 8.5 | 31.9 | 7.9 (25) |
-| start_error_ratio (own) | dll_start.error_ratio | 0.5 | 0.039 | 0.026 | 0.022 | |
-| pump_buffer_stability | pump_buffer.phase_margin_deg | 60 deg | 82.2 | 87.4 | 82.3 | 4.5 (15) |
-| tap_step_mismatch | taps_mc.step_std_ps, mean of 20 seeds | 12.5 ps | 9.21 | | | 3.4 (10) |
+| lock_cycles | dll_lock.lock_cycles | 100 | 33 | 46 | **no lock, pending** | 11.0 (45) |
+| lock_error | dll_lock.last_tap_error_ps | 15 ps | 12.0 | 10.0 | **20.6, pending** | |
+| lock_before_ready (own) | dll_lock.lock_cycles | 60 | 33 | 46 | **pending** | |
+| relock (own) | dll_relock.relock_cycles | 100 | 19 | 28 | 33 | 10.5 (40) |
+| relock_before_ready (own) | dll_relock.relock_cycles | 60 | 19 | 28 | 33 | |
+| pump_start_current (own) | dll_start.pump_current_ua | at least 5 uA | 19.0 | 8.5 | 31.9 | 4.0 (25) |
+| start_error_ratio (own) | dll_start.error_ratio, cycles 41 to 45 | 0.5 | 0.036 | 0.055 | 0.023 | |
+| pump_buffer_stability | pump_buffer.phase_margin_deg | 60 deg | 82.2 | 87.4 | 82.3 | 2.1 (15) |
+| tap_step_mismatch | taps_mc.step_std_ps, mean of 20 seeds | 12.5 ps | 9.21 | | | 1.5 (10) |
 | saff_settle_time (own) | saff_settle.settle_worst_ns | 1.0 ns | 0.46 | 0.84 | 0.32 | 1.7 (10) |
-| start_sweep_monotonic | sweep_start.nonmonotonic_steps | 0 | 0 | 0 | 0 | 31.9 (70) |
+| start_sweep_monotonic | sweep_start.nonmonotonic_steps | 0 | 0 | 0 | 0 | 29.9 (70) |
 | start_sweep_codes | sweep_start.missing_fine_codes | 0 | 0 | 0 | 0 | |
 | start_sweep_error | sweep_start.code_error_max_lsb | 1.5 LSB | 0.93 | 0.60 | 0.43 | |
 | start_sweep_fixed_margin (own) | sweep_start.fixed_margin_ps | at least 60 ps | **48.8, pending** | 112.2 | **57.2, pending** | |
-| stop_sweep_monotonic | sweep_stop.nonmonotonic_steps | 0 | 0 | 0 | 0 | 30.6 (70) |
+| stop_sweep_monotonic | sweep_stop.nonmonotonic_steps | 0 | 0 | 0 | 0 | 30.1 (70) |
 | stop_sweep_codes | sweep_stop.missing_fine_codes | 0 | 0 | 0 | 0 | |
 | stop_sweep_error | sweep_stop.code_error_max_lsb | 1.5 LSB | 0.44 | 0.56 | 0.45 | |
 | stop_sweep_fixed_margin (own) | sweep_stop.fixed_margin_ps | at least 60 ps | 76.7 | 110.3 | **51.6, pending** | |
-| conversion_typical | convert.code_error_max_lsb | 1.5 LSB | 0.52 | | | 26.4 (60) |
-| power | power.total_mw | 3.0 mW | 2.57 (transistors 2.30, control 0.27) | | | 9.9 (30) |
-| dnl_rms | model.dnl_rms_lsb, worst of 5 seeds | 0.05 LSB | 0.0015 | 0.0029 | 0.0013 | 5.5 seeded, 9.0 at tt, plus about 1.5 of density (30) |
+| conversion_typical | convert.code_error_max_lsb | 1.5 LSB | 0.52 | | | 25.6 (60) |
+| power | power.total_mw | 3.0 mW | 2.57 (transistors 2.30, control 0.27) | | | 8.7 (30) |
+| dnl_rms | model.dnl_rms_lsb, worst of 5 seeds | 0.05 LSB | 0.0015 | 0.0029 | 0.0013 | 5.7 seeded, 9.1 at tt, plus about 2.5 of density (30) |
 | inl_rms | model.inl_rms_lsb, worst of 5 seeds | 0.15 LSB | 0.0013 | 0.0022 | 0.0011 | |
-| model_thresholds | model.threshold_error_max_lsb | 0.05 LSB | 0.0447 | | | 9.0 at tt (30) |
+| model_thresholds | model.threshold_error_max_lsb | 0.05 LSB | 0.0447 | | | 9.1 at tt (30) |
 | ctrl_bench | ctrl_bench.failures | 0 | 0 | | | about 1 (5) |
 | ctrl_reset | ctrl_reset.unknown_outputs | 0 | 0 | | | seconds |
 | ctrl_route | ctrl_flow.route_violations | 0 | 0 | | | flow in `make`, 5.4 CPU-min, 4.1 min wall |
 | ctrl_setup | ctrl_flow.setup_slack_ns, worse of ss_n40C_1v60 and ss_100C_1v60 | at least 0 | 0.141 | | | |
 | ctrl_hold | ctrl_flow.hold_slack_ns, worst of three Liberty files | at least 0 | 0.053 | | | |
-| line_delay_headroom (vcdl.toml) | vcdl_headroom.delay_ns | below 5 ns | 2.30 | 3.57 | 1.76 | 1.4 (20) |
+| line_delay_headroom (vcdl.toml) | vcdl_headroom.delay_ns | below 5 ns | 2.30 | 3.57 | 1.76 | under 1 (20) |
 | pump_buffer_margin (charge_pump.toml) | pump_buffer_alone.phase_margin_deg | 60 deg | 82.3 | 79.7 | 80.4 | 0.1 (10) |
 
 The threshold comparison leaves 0.0053 LSB (1.7 ps) of margin. Its worst sampler is STOP
@@ -79,13 +79,13 @@ Stretch rows and design targets, from the same run:
 
 | Row | Limit | tt | ss_1v62_m40 | ff_1v98_85 | CPU per run (time-out), min |
 |---|---|---|---|---|---|
-| lock_cycles_target | 50 cycles | 32 | 46 | no lock | |
-| lock_error_target | 10 ps | 9.8 | **14.2** | no lock | |
+| lock_cycles_target | 50 cycles | 33 | 46 | no lock | |
+| lock_error_target | 10 ps | **12.0** | 10.0 | no lock | |
 | saff_aperture_sigma, 5 seeds | 3 ps | 1.65 | | | |
-| pump_static_error, 5 seeds | 10 ps | 0.73 to 7.87 | | | 4.8 (15) |
+| pump_static_error, 5 seeds | 10 ps | 0.55 to 8.08 | | | 2.4 (15) |
 | pfd_overlap | 250 ps | 216.5 | **353.9** | 133.0 | |
-| pump_mismatch | 2% | 0.054 | 0.018 | 0.065 | |
-| line_delay_fast_end | 4.0 ns | 2.26 | 3.48 | 1.73 | 4.9 (20) |
+| pump_mismatch | 2% | 0.135 | 0.047 | 0.035 | |
+| line_delay_fast_end | 4.0 ns | 2.26 | 3.48 | 1.73 | 2.6 (20) |
 | line_delay_lock_headroom | 4.5 ns | 2.30 | 3.57 | 1.76 | |
 | line_delay_slow_end | at least 6.5 ns | 8.39 | 11.64 | 8.03 | |
 | inl_rms_goal | 0.08 LSB | 0.0013 | 0.0022 | 0.0011 | |
@@ -123,33 +123,33 @@ schematic's, so the schematic loop settles about 16 ps early at tt and does not 
 
 ### CPU inside CI
 
-| Bench | Runs | CPU-minutes, all runs |
-|---|---|---|
-| sweep_start, sweep_stop | 6 | 185.1 |
-| model (3 corners and 5 seeds, and tt) | 16 | 80.1, and about 24 of density |
-| dll_lock | 3 | 58.4 |
-| dll_relock | 3 | 47.3 |
-| taps_mc (20 seeds) | 20 | 47.1 |
-| pump_match (3 corners and 5 seeds) | 8 | 32.5 |
-| convert | 1 | 26.4 |
-| dll_start | 3 | 21.1 |
-| vcdl_range | 3 | 14.1 |
-| saff_settle (3 corners and 5 seeds) | 8 | 12.2 |
-| pump_buffer | 3 | 12.0 |
-| power | 1 | 9.9 |
-| planted faults (pump_up_down_swap, stop_tap_swap, sync_half_period) | 5 | 26.7, and the model's density |
-| control flow, in `make` | 1 | 5.4 |
+CPU-minutes of ngspice analysis over all runs of each bench in the CI run of commit 96c4d9b, with
+the run of commit 14b36d1 beside it.
 
-That is 546 CPU-minutes of ngspice analysis in `signoff/tdc.toml` without the faults, and 634
-CPU-minutes of user time and 106 minutes in all, against the plan's budget of 420 with the model
-and 55 minutes on 8 cores, and close to CI's hard limit of 120 minutes. Since that run the
-converter's configuration takes eight cores rather than seven, which has not yet run in a whole
-CI run. The cuts taken are ready on
-the 64th clk0 edge (with a binding row for lock within 60 cycles, still open at ff_1v98_85), a
-secant search for the line's lock vctrl in pump_match, pump_buffer and the model, a relock window
-of 55 cycles, and per-corner brackets for the model's sampler bisection. The six sweeps alone
-take 185 CPU-minutes, and no cut there kept every slot and corner. The gap stands in
-`signoff/pending`.
+| Bench | Runs | 96c4d9b | 14b36d1 |
+|---|---|---|---|
+| sweep_start, sweep_stop | 6 | 176.6 | 185.1 |
+| model (3 corners and 5 seeds, and tt) | 16 | 85.8, and about 40 of density | 80.1, and its density |
+| dll_lock | 3 | 29.8 | 58.4 |
+| dll_relock | 3 | 30.7 | 47.3 |
+| taps_mc (20 seeds) | 20 | 20.4 | 47.1 |
+| pump_match (3 corners and 5 seeds) | 8 | 17.0 | 32.5 |
+| convert | 1 | 25.6 | 26.4 |
+| dll_start | 3 | 11.3 | 21.1 |
+| vcdl_range | 3 | 7.3 | 14.1 |
+| saff_settle (3 corners and 5 seeds) | 8 | 12.1 | 12.2 |
+| pump_buffer | 3 | 5.4 | 12.0 |
+| power | 1 | 8.7 | 9.9 |
+| planted faults (pump_up_down_swap, stop_tap_swap, sync_half_period) | 5 | 21.8, and the model's density | 26.7 |
+| control flow, in `make` | 1 | about 5 | 5.4 |
+
+That is 431 CPU-minutes of ngspice analysis in `signoff/tdc.toml` without the faults, and 509
+CPU-minutes of user time and 80 minutes in all, against the plan's budget of 420 with the model
+and 55 minutes on 8 cores. The cuts of this run against the last were the loop and block benches
+on KLU, the lock searches started from the last CI run's lock vctrl with a Newton step, shorter
+windows in vcdl_range and a start-up ratio over 45 cycles rather than 60. The six sweeps alone
+take 177 CPU-minutes, and no cut there kept every slot and corner. The code density of the model
+takes about 2.5 CPU-minutes a run in its Verilator harness. The gap stands in `signoff/pending`.
 
 ## Crossed corners
 
