@@ -294,8 +294,8 @@ Curves
 .. figure:: dnl_inl.png
 
    DNL and INL against code on the model, with the parameters of tt seed 5 from the CI run
-   and the static error at +15 ps, the worse sign there (model, then ``scripts/density.py
-   --out`` and ``scripts/plot_density.py``).
+   of commit 14b36d1 (the same figures as that of 96c4d9b) and the static error at +15 ps, the
+   worse sign there (model, then ``scripts/density.py --out`` and ``scripts/plot_density.py``).
 
 .. figure:: layout_vcdl.png
 

@@ -101,8 +101,8 @@ it never stays within 15 ps; the design failures describe what was tried.
 ### Schematic against extracted
 
 The schematic runs below used the line and pump schematics with no wire estimates (`--schematic`,
-same day); the extracted ones are those of the CI run above, and the tap-step sigma is that of the
-separate taps_mc run.
+2026-12-20); the extracted ones are those of the CI run of commit 14b36d1 on the same day, and the
+tap-step sigma is that of the separate taps_mc run.
 
 | Figure | Source | tt | ss_1v62_m40 | ff_1v98_85 |
 |---|---|---|---|---|
