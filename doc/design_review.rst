@@ -271,3 +271,109 @@ DR-23, DR-27 and DR-28, which concern the control's flow, its bench and the mode
        activity of a run at 200 MHz and one million conversions a second. Hold is also timed
        at both slow files, where the clock tree's delay grows faster than the short hit paths.
      - ``ctrl_setup``, ``ctrl_hold``, ``power``
+
+Fourth review
+-------------
+
+The fourth review read the landing with the drawn line and pump, the model and the control's
+flow, and ran it again: a CI run on a clean clone, dll_lock at ff_1v98_85 on the extracted core
+with the bias, drive and dummy nodes saved, an .ac of the line bias with its 18 cells, an open-loop
+charge run of the PFD into the extracted pump with vctrl held at its lock value, and a short
+converter deck at tt under two step controls. Each case below comes from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-29
+     - At zero phase error at ff_1v98_85 the up pair conducted 36 to 44 ps longer than the down
+       pair. The up pair ended through a stacked-pmos NOR with 66 ps of make-before-break
+       overlap and the down pair through a NAND with 24 ps. The net charge grew with the pump
+       current (0.445 fC a cycle at 10.1 uA, 0.91 fC at 17.7 uA), and the L = 0.4 um inverters
+       centred one corner only (-16, -7.5 and +3 ps at ff, tt and ss).
+     - serious
+     - Both currents are steered by identical low-Vt nfet pairs whose sources sit at vctrl, so
+       the up and down pairs take one driver circuit each, with the same gates, sizes, stage
+       counts and overlap at both ends of a pulse. The trim inverters are gone.
+     - ``pump_skew`` at every corner, ``pump_match`` at sf_1v8_27 and fs_1v8_27 in the crossed
+       corners, ``lock_error``
+   * - DR-30
+     - The ring at ff with a period of about 10 cycles came from the line bias. vbn and vbp
+       each carried about 1.9 pF against about 0.46 mS, two poles near 4 ns, and the line
+       answered a vctrl step one to two cycles late. The bias comment claimed four times the
+       cells' density, which the widths did not give.
+     - serious
+     - Bias branches at twice their current and widths, and the comment made true.
+     - ``bias_pole`` (design target, ``vcdl_range.bias_pole_mhz``), ``lock_error`` over the last
+       20 cycles
+   * - DR-31
+     - Near zero phase error the detector and pump delivered 2.0 to 2.2 times the pump current
+       per second of phase error at ff, because the reset pulses lasted only 170 ps there. The
+       loop gain near lock was 0.59 against 0.29 for large errors.
+     - serious
+     - A reset delay that lets both pairs finish switching at every corner.
+     - ``pump_gain_ratio`` and ``pfd_overlap`` (design targets)
+   * - DR-32
+     - The dummy-node buffer sat 10 mV above vctrl at the ff lock, because its two followers had
+       unlike loads.
+     - serious
+     - Buffer offset within 1 mV at the lock vctrl at every corner.
+     - ``pump_dummy_offset`` (design target)
+   * - DR-33
+     - The converter benches' lock error is the simulator's: at their step control t16 swung
+       from +25 to -128 ps with the loop held at its lock vctrl and no event.
+     - serious
+     - The converter benches resolve the pump's pulses and print the largest t16 error over the
+       cycles that carry a strobe.
+     - pending, ``converter_lock_error`` in ``signoff/pending``
+   * - DR-34
+     - CI took 76 to 94 minutes against a plan of 55, and dll_lock and dll_relock each reset and
+       lock the same loop at every corner.
+     - serious
+     - One loop bench for lock and relock, and the budget held with the converter's accurate
+       step control included.
+     - pending, ``ci_budget`` in ``signoff/pending``
+   * - DR-35
+     - ready rose on the 64th clk0 edge while the loop at ff had not locked after 70 cycles.
+     - minor
+     - Closed with DR-29 to DR-31.
+     - ``lock_before_ready``
+   * - DR-36
+     - The static-error targets did not add up: a 2 mV buffer offset alone is about 7.8 ps at
+       tt, and a longer overlap multiplies the random share (up to 8 ps at 216 ps of overlap in
+       five seeds at tt).
+     - serious
+     - Buffer offset within 1 mV, nominal and sigma. Overlap only as long as ff needs, at most
+       600 ps at ss. Up/down mismatch sigma at most 1%. Static error of each mismatch seed at
+       tt held to 15 ps, target 10.
+     - ``pump_static_error_seed``, ``pump_static_error``, ``pump_dummy_offset_sigma``
+   * - DR-37
+     - Doubling the bias gives a pole near 76 MHz at ff and about 2.91 mW in all.
+     - moderate
+     - Bias target 70 MHz with the gain near lock at most 0.5, and power measured with the
+       change in.
+     - ``bias_pole``, ``power``
+   * - DR-38
+     - One bench of about 200 cycles cannot show both lock and relock at their limits.
+     - moderate
+     - The relock pulse at cycle 120, 241 cycles in all.
+     - pending, ``ci_budget`` in ``signoff/pending``
+   * - DR-39
+     - A mean lock error over the conversions lets swings of 35 ps pass, and dll_lock's own
+       figure had not been shown converged.
+     - moderate
+     - The converter rows hold the largest t16 error over the strobed cycles, and dll_lock is
+       shown converged first.
+     - pending, ``converter_lock_error`` in ``signoff/pending``
+   * - DR-40
+     - The budget did not close with the accurate converter control, at 3.4 to 5 times the loose
+       cost.
+     - serious
+     - The co-simulation's factor measured on a short deck before the budget counts on it, and
+       a sweep over 35 CPU-minutes split in two.
+     - pending, ``ci_budget`` in ``signoff/pending``
