@@ -174,22 +174,29 @@ Drawn pump locked the line 145 to 240 ps short
    their gates, a quiet track separates each drive from its complement, and the down pair's
    delaying inverters were lengthened from 0.32 to 0.4 um against the drawn pump.
 
-Static lock error at ff (open)
+Static lock error at ff
    With the drawn line and pump, dll_lock on 2026-12-20 settled at -7.5 ps at tt, about +3 ps
-   at ss_1v62_m40 and about -16 ps at ff_1v98_85, where the error also rings with a period of
-   about 10 cycles and decays slowly, so ff never stays within 15 ps. pump_match at the same
-   corners gives a static error from overlap and mismatch of 0.1 to 0.3 ps, so the offset is
-   not the pump's current mismatch; it follows the corner's gate delay, about 16 ps more
-   negative per tt gate delay less, which points at a timing difference between the up and
-   down drives. Three attempts: the down pair's delaying inverters lengthened from 0.32 to
-   0.4 um (centred tt, moved ff with it); the reset pfet's leak removed (25 nA at ff, worth
-   about 12 ps by itself); and dll_lock run at a charge tolerance of 5e-16 C to rule out the
-   simulator, which removed the ss scatter (14.2 ps down to 6.3 ps) but left ff at -18.6 ps in
-   its last cycle and 21.2 ps over the last 20. A probe with the PFD running at zero phase
-   error into a held vctrl found a net up charge of 0.43 fC a cycle at tt and 2.39 fC at ff,
-   five times more at ff, which points at the drive timing rather than the sources; the
-   probe's figures do not convert into the closed-loop error by the pump current alone and
-   were not traced further. The row stays open in ``signoff/pending``.
+   at ss_1v62_m40 and about -16 ps at ff_1v98_85, where the error also rang with a period of
+   about 10 cycles and decayed slowly, so ff never stayed within 15 ps. Three attempts did not
+   mend it: the down pair's delaying inverters lengthened from 0.32 to 0.4 um, the reset pfet's
+   leak removed, and a charge tolerance of 5e-16 C. A trace of the extracted loop at ff then
+   found four causes, none of them the pump's current mismatch. The up pair ended through a
+   stacked-pmos NOR with 66 ps of make-before-break overlap and the down pair through a NAND
+   with 24 ps, so the up pair conducted about 40 ps longer at zero phase error, and the net
+   charge grew with the pump current (0.445 fC a cycle at 10.1 uA, 0.91 fC at 17.7 uA). The
+   reset pulses lasted only 170 ps at ff, so the charge slope near zero error was 2.2 times the
+   pump current and the loop gain near lock 0.59. vbn and vbp each carried about 1.9 pF
+   against 0.46 mS, two poles near 4 ns, so the line answered vctrl one to two cycles late,
+   which with that gain predicts the 10-cycle ring. The dummy node sat 10.3 mV above vctrl.
+   The fix steers both currents through identical nfet pairs with one driver circuit each, a
+   longer reset delay, twice the bias current and width, and a buffer with a smaller offset.
+
+Down current lost through a pfet pair
+   Steering both currents through pfets, so that one driver circuit could serve both pairs,
+   left the down pair's sources at vctrl with their bodies at vdd. With 0.69 V of gate drive
+   and the body effect of 1.1 V, the held down current in pump_match at tt was 0.2 uA against
+   6.4 uA up. Both pairs are now low-Vt nfets, whose sources sit at vctrl or the dummy node on
+   both pairs, and which still carry the pump current at ss_1v62_m40 with 0.73 V of drive.
 
 Lock counted on the last cycle of the window
    lock.py counted lock from the first cycle after which every error stayed within 15 ps, and
