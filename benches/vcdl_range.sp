@@ -6,7 +6,7 @@ VCDL delay range
 
 * supply and control
 vsupply vdd 0 {vdd}
-vcontrol vctrl 0 {vdd}
+vcontrol vctrl 0 dc {vdd} ac 1
 
 * reference through a kit buffer
 vreference reference 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
@@ -33,7 +33,7 @@ cclock8 clk8 0 50f
 
 .control
 set num_threads=1
-save v(clk0) v(xline.t0) v(xline.t1) v(xline.t2) v(xline.t3) v(xline.t4) v(xline.t5) v(xline.t6) v(xline.t7) v(xline.t8) v(xline.t9) v(xline.t10) v(xline.t11) v(xline.t12) v(xline.t13) v(xline.t14) v(xline.t15) v(xline.t16)
+save v(vbn) v(vbp) v(clk0) v(xline.t0) v(xline.t1) v(xline.t2) v(xline.t3) v(xline.t4) v(xline.t5) v(xline.t6) v(xline.t7) v(xline.t8) v(xline.t9) v(xline.t10) v(xline.t11) v(xline.t12) v(xline.t13) v(xline.t14) v(xline.t15) v(xline.t16)
 let half = supply / 2
 let period = 5n
 * Each window ends at least 1 ns after the last edge measured in it at ss_1v62_m40.
@@ -128,6 +128,44 @@ if delay > 0
   echo "delay_0v4_ns = $&delay_0v4_ns"
 else
   echo "delay_0v4_ns not measured"
+end
+* Take each bias stage's -3 dB frequency with the line's cells as its load, at the lock vctrl of
+* the extracted line (CI run of 96c4d9b). The cells rest with clk_in low.
+if supply < 1.7
+  let lock = 0.892
+else
+  if supply > 1.9
+    let lock = 0.665
+  else
+    let lock = 0.743
+  end
+end
+alter vcontrol dc = $&lock
+ac dec 50 1meg 2g
+let first = vdb(vbp)
+let second = vdb(vbn) - vdb(vbp)
+let first_dc = -1000
+let second_dc = -1000
+meas ac first_dc find first at=1meg
+meas ac second_dc find second at=1meg
+let first_corner = first_dc - 3
+let second_corner = second_dc - 3
+let vbp_pole = -1
+let vbn_pole = -1
+meas ac vbp_pole when first=$&first_corner fall=1
+meas ac vbn_pole when second=$&second_corner fall=1
+if vbp_pole > 0 & vbn_pole > 0
+  let vbp_pole_mhz = vbp_pole / 1e6
+  let vbn_pole_mhz = vbn_pole / 1e6
+  let bias_pole_mhz = vbp_pole_mhz
+  if vbn_pole_mhz < vbp_pole_mhz
+    let bias_pole_mhz = vbn_pole_mhz
+  end
+  echo "vbp_pole_mhz = $&vbp_pole_mhz"
+  echo "vbn_pole_mhz = $&vbn_pole_mhz"
+  echo "bias_pole_mhz = $&bias_pole_mhz"
+else
+  echo "bias_pole_mhz not measured"
 end
 rusage
 .endc

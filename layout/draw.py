@@ -403,52 +403,64 @@ def draw_bias(library, row):
     c = Canvas(library, "vcdl_bias")
     t = row.tracks
 
-    # pmos mirror and diode in one diffusion: supply, vbn, supply, vbp, supply
-    pmos = Mos(c, "p", 850, row.p_low, 4000, 250, 4, strap="bottom", ears=("left",))
-    to_rails(c, row, pmos, [0, 2, 4])
+    # pmos mirror and diode interleaved in one diffusion: supply, vbn, supply, vbp, supply, twice
+    pmos = Mos(c, "p", 850, row.p_low, 4000, 250, 8, strap="bottom", ears=("left",))
+    to_rails(c, row, pmos, [0, 2, 4, 6, 8])
     c.vline(MET1, pmos.ear("left"), t["X"] - 160, pmos.strap_y + 165)
     c.via1(pmos.ear("left"), t["X"])
-    c.vline(MET1, pmos.strips[3], t["X"] - 160, row.vbp + 165)
-    c.via1(pmos.strips[3], t["X"])
-    c.via1(pmos.strips[3], row.vbp)
+    for index in (3, 7):
+        c.vline(MET1, pmos.strips[index], t["X"] - 160, row.vbp + 165)
+        c.via1(pmos.strips[index], t["X"])
+        c.via1(pmos.strips[index], row.vbp)
+
+    # join the mirror's two drains on the free track
+    c.vline(MET1, pmos.strips[5], t["Z"] - 160, pmos.y)
+    for index in (1, 5):
+        c.via1(pmos.strips[index], t["Z"])
+    c.hline(MET2, t["Z"], pmos.strips[1] - 160, pmos.strips[5] + 160)
 
     # nmos diode under the mirror's drain
-    ndiode = Mos(c, "n", pmos.strips[1] - 935, row.n_top - 2500, 2500, 500, 2, strap="top", ears=("right",))
+    ndiode = Mos(c, "n", pmos.strips[1] - 935, row.n_top - 2500, 2500, 500, 4, strap="top", ears=("right",))
     c.vline(MET1, pmos.strips[1], ndiode.top, pmos.y)
+    c.vline(MET1, ndiode.strips[3], ndiode.top, ndiode.strap_y)
     c.hline(MET1, ndiode.strap_y, ndiode.strips[1] - 130, ndiode.ear("right") + 130)
     c.vline(MET1, ndiode.strips[1], row.vbn - 165, ndiode.y)
     c.via1(ndiode.strips[1], row.vbn)
-    to_rails(c, row, ndiode, [0, 2])
+    to_rails(c, row, ndiode, [0, 2, 4])
 
     # floor device, gate tied to the supply
-    floor = Mos(c, "n", pmos.right + 750, row.n_top - 1680, 1680, 8000, 1, strap="top", ears=("left",))
+    floor = Mos(c, "n", pmos.right + 750, row.n_top - 1680, 1680, 8000, 2, strap="top", ears=("left",))
     c.vline(MET1, floor.ear("left"), floor.strap_y - 165, row.vdd_rail[0] + 100)
     c.vline(MET1, floor.strips[1], floor.y, t["X"] + 160)
     c.via1(floor.strips[1], t["X"])
-    to_rails(c, row, floor, [0])
+    to_rails(c, row, floor, [0, 2])
 
     # input device
-    xinput = Mos(c, "n", floor.right + 400, row.n_top - 4000, 4000, 500, 4, strap="top", ears=("right",))
-    for index in (1, 3):
+    xinput = Mos(c, "n", floor.right + 400, row.n_top - 4000, 4000, 500, 8, strap="top", ears=("right",))
+    for index in (1, 3, 5, 7):
         c.vline(MET1, xinput.strips[index], xinput.top, t["X"] + 160)
         c.via1(xinput.strips[index], t["X"])
-    c.hline(MET2, t["X"], pmos.ear("left") - 160, xinput.strips[3] + 160)
+    c.hline(MET2, t["X"], pmos.ear("left") - 160, xinput.strips[7] + 160)
     vctrl = xinput.ear("right")
     c.vline(MET1, vctrl, xinput.strap_y - 165, t["Y"] + 160)
     c.via1(vctrl, t["Y"])
 
     # Keep the resistors' marker 0.49 um below the n implant, which the kit's rules ask of n+ areas,
-    # and that implant 0.125 um beyond the input device.
+    # and that implant 0.125 um beyond the input device. Start the arrays clear of the floor's
+    # ground stub, and space them 1.3 um apart so that their markers keep 0.84 um between them.
     n_implant = xinput.y - IMPLANT
     low = n_implant - 490 - 460 - 350 - 3 * 800
-    ends = resistor_array(c, xinput.strips[0] - 1080, low, 4000, 4)
+    first = floor.right + 300
+    arrays = [resistor_array(c, x, low, 4000, 4) for x in (first, first + 4000 + 2 * 2100 + 1300)]
     bus = xinput.y - 370
-    c.hline(MET1, bus, xinput.strips[0] - 130, xinput.strips[4] + 130)
-    for index in (0, 2, 4):
+    c.hline(MET1, bus, xinput.strips[0] - 130, arrays[1][0][0][0] + 130)
+    for index in (0, 2, 4, 6, 8):
         c.vline(MET1, xinput.strips[index], bus, xinput.y)
-    c.vline(MET1, ends[0][0][0], ends[0][0][1], bus)
-    c.vline(MET1, ends[0][1][0], row.vss_rail[1] - 100, ends[-1][1][1])
-    return c, {"vctrl": vctrl, "right": max(ends[0][1][0] + 2000, vctrl + 800), "n_implant": n_implant}
+    for ends in arrays:
+        c.vline(MET1, ends[0][0][0], ends[0][0][1], bus)
+        c.vline(MET1, ends[0][1][0], row.vss_rail[1] - 100, ends[-1][1][1])
+    right = max(arrays[1][0][1][0] + 2000, vctrl + 800)
+    return c, {"vctrl": vctrl, "right": right, "n_implant": n_implant}
 
 
 def rails(canvas, row, left, right):

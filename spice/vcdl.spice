@@ -2,37 +2,49 @@
 
 .subckt vcdl_bias vctrl vbn vbp vdd vss
 
-* Run the bias branches at four times the cells' current density. The bias nodes carry the
-* gates of all 18 cells, about 2 pF each, and at the first density their 20 ns lag made the
-* loop ring for 90 cycles after reset.
+* Run the bias at the cells' own current density, at twice the current of the first cut. The
+* bias nodes carry the gates of all 18 cells, about 1.9 pF each, and the diodes' conductance at
+* the first current put both poles near 40 MHz at ff, which made the loop ring there.
 
 * vctrl to current
-xinput vbp vctrl degenerated vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 16 um: 68 uA at the tt lock, vctrl 0.77 V, gm/ID 13
+xinput vbp vctrl degenerated vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 32 um: 136 uA at the tt lock, vctrl 0.77 V, gm/ID 13
 xdegeneration1 degenerated vss vss sky130_fd_pr__res_high_po_0p35 l=4
-* four 4.9 kOhm in parallel, 1.2 kOhm: above the input's 1/gm at lock, keeps the line's slope there near 15 to 17 ns/V
+* eight 4.9 kOhm in parallel, 0.61 kOhm: above the input's 1/gm at lock, keeps the line's slope there near 15 to 17 ns/V
 xdegeneration2 degenerated vss vss sky130_fd_pr__res_high_po_0p35 l=4
 * matched to xdegeneration1
 xdegeneration3 degenerated vss vss sky130_fd_pr__res_high_po_0p35 l=4
 * matched to xdegeneration1
 xdegeneration4 degenerated vss vss sky130_fd_pr__res_high_po_0p35 l=4
 * matched to xdegeneration1
+xdegeneration5 degenerated vss vss sky130_fd_pr__res_high_po_0p35 l=4
+* matched to xdegeneration1
+xdegeneration6 degenerated vss vss sky130_fd_pr__res_high_po_0p35 l=4
+* matched to xdegeneration1
+xdegeneration7 degenerated vss vss sky130_fd_pr__res_high_po_0p35 l=4
+* matched to xdegeneration1
+xdegeneration8 degenerated vss vss sky130_fd_pr__res_high_po_0p35 l=4
+* matched to xdegeneration1
 
 * Keep a floor current so that the line never stalls at a low vctrl, which would leave the
 * phase detector without feedback edges. It caps the line delay near 11 ns at tt.
-xfloor vbp vdd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xfloor1 vbp vdd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * 1.68 by 8 um: 26 uA at tt, 19 uA at ss, 34 uA at ff
+xfloor2 vbp vdd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* matched to xfloor1, since one device 3.36 um wide falls in another model bin and carries 7% more
 
 * Draw the pmos diode narrower than the nmos ratio so that the heads carry 25% more than the
 * feet. Rising and falling cell delays then agree within 3% at lock, against 9% at equal ratios.
-xpdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 8 um: the second head's 36 um over 4.5 and the first's 12 um over 1.5
-xpmirror vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 8 um: copies the diode current 1 to 1
+xpdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 16 um: the second head's 36 um over 2.25 and the first's 12 um over 0.75
+xpmirror vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 16 um: copies the diode current 1 to 1
 
 * nmos bias
-xndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 5 um: the second foot's 18 um over 3.6 and the first's 6 um over 1.2
+xndiode1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 5 um: with xndiode2, the second foot's 18 um over 1.8 and the first's 6 um over 0.6
+xndiode2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* matched to xndiode1, since one device 10 um wide falls in another model bin
 
 .ends vcdl_bias
 
