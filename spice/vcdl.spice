@@ -2,13 +2,14 @@
 
 .subckt vcdl_bias vctrl vbn vbp vdd vss
 
-* Run the bias at the cells' own current density, at twice the current of the first cut. The
-* bias nodes carry the gates of all 18 cells, about 1.9 pF each, and the diodes' conductance at
-* the first current put both poles near 40 MHz at ff, which made the loop ring there.
+* Size the bias at the cells' own current density, so that vbn and vbp hold their voltages at a
+* given vctrl. Each bias node carries the gates of all 18 cells, about 1.8 pF, against its diode's
+* conductance. Run the branches near 120 uA at lock to keep both poles above 70 MHz, since at
+* half that current they sat near 40 MHz at ff and the loop rang there.
 
 * vctrl to current
 xinput vbp vctrl degenerated vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 32 um: 136 uA at the tt lock, vctrl 0.77 V, gm/ID 13
+* 32 um: 71 uA at the tt lock, vctrl 0.743 V, gm/ID 16
 xdegeneration1 degenerated vss vss sky130_fd_pr__res_high_po_0p35 l=4
 * eight 4.9 kOhm in parallel, 0.61 kOhm: above the input's 1/gm at lock, keeps the line's slope there near 15 to 17 ns/V
 xdegeneration2 degenerated vss vss sky130_fd_pr__res_high_po_0p35 l=4
@@ -29,7 +30,7 @@ xdegeneration8 degenerated vss vss sky130_fd_pr__res_high_po_0p35 l=4
 * Keep a floor current so that the line never stalls at a low vctrl, which would leave the
 * phase detector without feedback edges. It caps the line delay near 11 ns at tt.
 xfloor1 vbp vdd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* 1.68 by 8 um: 26 uA at tt, 19 uA at ss, 34 uA at ff
+* 1.68 by 8 um: 27 uA at the tt lock, 19 uA at ss, 31 uA at ff
 xfloor2 vbp vdd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched to xfloor1, since one device 3.36 um wide falls in another model bin and carries 7% more
 
