@@ -30,7 +30,7 @@ vreset reset 0 pwl(0 0 2n 0 2.1n {vdd})
 xreset_driver reset 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 
 * detector driving the pump, edges from the line at lock
-xpfd pfd_ref pfd_fb clk8 rst_n up upb dn dnb vdd 0 pfd
+xpfd pfd_ref pfd_fb clk8 rst_n up upb dn dnb vbn vbp vdd 0 pfd
 xpump up upb dn dnb rst_n vbn vctrl vdd 0 charge_pump
 vcontrol vctrl 0 {vdd/2}
 * switch-drive wire estimates until layout replaces them
@@ -38,6 +38,23 @@ cup up 0 5f
 cupb upb 0 5f
 cdn dn 0 5f
 cdnb dnb 0 5f
+
+* second detector and pump, phase error sliding 4 ps a cycle
+* Slide fb through -20 ps to +20 ps over cycles 4 to 14, so that one transient gives the net charge
+* per cycle against phase error. The pump's vctrl is held at the lock vctrl by its own source.
+vprobe_ref probe_ref_source 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
+vprobe_fb probe_fb_source 0 pulse(0 {vdd} {1n - 36p} 100p 100p 2.4n {5n + 4p})
+vprobe_clock probe_clock_source 0 pulse(0 {vdd} 3.5n 100p 100p 2.4n 5n)
+xprobe_ref_driver probe_ref_source 0 0 vdd vdd probe_ref sky130_fd_sc_hd__buf_4
+xprobe_fb_driver probe_fb_source 0 0 vdd vdd probe_fb sky130_fd_sc_hd__buf_4
+xprobe_clock_driver probe_clock_source 0 0 vdd vdd probe_clock sky130_fd_sc_hd__buf_2
+xprobe_pfd probe_ref probe_fb probe_clock rst_n probe_up probe_upb probe_dn probe_dnb vbn vbp vdd 0 pfd
+xprobe_pump probe_up probe_upb probe_dn probe_dnb rst_n vbn probe_control vdd 0 charge_pump
+vprobe_control probe_control 0 {vdd/2}
+cprobe_up probe_up 0 5f
+cprobe_upb probe_upb 0 5f
+cprobe_dn probe_dn 0 5f
+cprobe_dnb probe_dnb 0 5f
 
 * one pump held up, then held down, into its own vctrl source
 * Take both currents from one instance, so that under mismatch the figure is this pump's own
@@ -56,7 +73,8 @@ xcap_probe ramp 0 loop_cap
 
 .control
 set num_threads=1
-save i(vramp) v(xline.t0) v(xline.t16) v(upb) v(dn) i(vheld_control) i(vcontrol)
+save i(vramp) v(xline.t0) v(xline.t16) v(up) v(dn) i(vheld_control) i(vcontrol)
+save v(probe_ref) v(probe_fb) v(probe_dn) i(vprobe_control) v(xprobe_pump.dummy)
 * Search vctrl until t0 to t16 is one period within 2 ps on the second edge. The search starts from
 * the lock vctrl that this bench found at the locked corner of this supply in the CI run of
 * 14b36d1, takes its second trial by a Newton step on the kd_ns_per_v printed there and goes on by
@@ -161,23 +179,28 @@ end
 let kd_ns_per_v = (delay_low - delay_high) / 0.02 * 1e9
 echo "kd_ns_per_v = $&kd_ns_per_v"
 
-* overlap of up and dn at lock, then the held currents
+* overlap of up and dn at lock, the held currents and the charge balance
+* Integrate this transient with Gear at the charge tolerance and step of dll_lock. Under trap the
+* current of the source that holds vctrl rings from point to point, and the charge per cycle scatters
+* by 0.3 fC, fifty times the 6 aC that one picosecond of phase error moves.
 alter vline dc = $&lock
 alter vcontrol dc = $&lock
 alter vheld_control dc = $&lock
-tran 50p 60n
-* Both currents reach vctrl while upb is low and dn is high.
+alter vprobe_control dc = $&lock
+option method=gear chgtol=2e-15
+tran 50p 76n
+* Both currents reach vctrl while up and dn are high.
 let up_start = -1
 let up_end = -1
 let dn_start = -1
 let dn_end = -1
-meas tran up_start when v(upb)=$&half fall=5
+meas tran up_start when v(up)=$&half rise=5
 meas tran dn_start when v(dn)=$&half rise=5
 let later_start = up_start
 if dn_start > up_start
   let later_start = dn_start
 end
-meas tran up_end when v(upb)=$&half rise=1 td=$&later_start
+meas tran up_end when v(up)=$&half fall=1 td=$&later_start
 meas tran dn_end when v(dn)=$&half fall=1 td=$&later_start
 if up_start < 0 | dn_start < 0 | up_end < 0 | dn_end < 0
   echo "Error: up or dn pulse not measured"
@@ -205,10 +228,75 @@ let mismatch_pct = 100 * abs(up_current + dn_current) / icp
 echo "icp_ua = $&icp_ua"
 echo "mismatch_pct = $&mismatch_pct"
 
-* static error at lock
-* Balance the pump charge at lock: icp over the static error cancels the mismatch current over the overlap.
-let static_error_ps = overlap_ps * mismatch_pct / 100
+* net charge per cycle against phase error
+* Take each cycle between two corners of the reference source, where the steps restart, and the
+* phase error between the detector's inputs. Fit a line through cycles 4 to 14.
+let first = 4
+let last = 14
+let errors = vector(last - first + 1)
+let charges = vector(last - first + 1)
+let k = first
+while k <= last
+  let edge = k + 1
+  let ref_edge = -1
+  let fb_edge = -1
+  let charge = 0
+  let from_time = 3.6n + 5n * (k - 1)
+  let to_time = 3.6n + 5n * k
+  meas tran ref_edge when v(probe_ref)=$&half rise=$&edge
+  meas tran fb_edge when v(probe_fb)=$&half rise=$&edge
+  meas tran charge integ i(vprobe_control) from=$&from_time to=$&to_time
+  if ref_edge < 0 | fb_edge < 0 | ref_edge < from_time | fb_edge > to_time
+    echo "Error: detector edges of cycle $&k not measured"
+    quit 1
+  end
+  let errors[k - first] = fb_edge - ref_edge
+  let charges[k - first] = charge
+  let k = k + 1
+end
+let mean_error = mean(errors)
+let mean_charge = mean(charges)
+let slope = mean((errors - mean_error) * (charges - mean_charge)) / mean((errors - mean_error) ^ 2)
+if slope <= 0
+  echo "Error: net charge does not rise with phase error"
+  quit 1
+end
+let charge_zero = mean_charge - slope * mean_error
+let skew_ps = charge_zero / icp * 1e12
+let gain_ratio = slope / icp
+let static_error_ps = -charge_zero / slope * 1e12
+echo "skew_ps = $&skew_ps"
+echo "gain_ratio = $&gain_ratio"
 echo "static_error_ps = $&static_error_ps"
+
+* dummy node against vctrl over the same cycles
+let window_start = 3.6n + 5n * (first - 1)
+let window_end = 3.6n + 5n * last
+let dummy_level = -1
+meas tran dummy_level avg v(xprobe_pump.dummy) from=$&window_start to=$&window_end
+if dummy_level < 0
+  echo "Error: dummy node not measured"
+  quit 1
+end
+let dummy_offset_mv = (dummy_level - lock) * 1e3
+echo "dummy_offset_mv = $&dummy_offset_mv"
+
+* time points inside one down pulse near zero error
+let pulse_start = -1
+let pulse_end = -1
+meas tran pulse_start when v(probe_dn)=$&half rise=1 td=45n
+meas tran pulse_end when v(probe_dn)=$&half fall=1 td=45n
+if pulse_start < 0 | pulse_end < pulse_start
+  echo "Error: probe pulse not measured"
+  quit 1
+end
+let inside = (time gt pulse_start) * (time lt pulse_end)
+let pulse_points = mean(inside) * length(inside)
+echo "pulse_points = $&pulse_points"
+if pulse_points < 20
+  echo "Error: too few time points inside a pump pulse"
+  quit 1
+end
 
 * loop capacitor from its current on a 0.1 V/ns ramp
 let capacitor_current = 0
