@@ -39,11 +39,11 @@ cupb upb 0 5f
 cdn dn 0 5f
 cdnb dnb 0 5f
 
-* second detector and pump, phase error sliding 4 ps a cycle
-* Slide fb through -20 ps to +20 ps over cycles 4 to 14, so that one transient gives the net charge
+* second detector and pump, phase error sliding 8 ps a cycle
+* Slide fb through -40 ps to +40 ps over cycles 4 to 14, so that one transient gives the net charge
 * per cycle against phase error. The pump's vctrl is held at the lock vctrl by its own source.
 vprobe_ref probe_ref_source 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
-vprobe_fb probe_fb_source 0 pulse(0 {vdd} {1n - 36p} 100p 100p 2.4n {5n + 4p})
+vprobe_fb probe_fb_source 0 pulse(0 {vdd} {1n - 72p} 100p 100p 2.4n {5n + 8p})
 vprobe_clock probe_clock_source 0 pulse(0 {vdd} 3.5n 100p 100p 2.4n 5n)
 xprobe_ref_driver probe_ref_source 0 0 vdd vdd probe_ref sky130_fd_sc_hd__buf_4
 xprobe_fb_driver probe_fb_source 0 0 vdd vdd probe_fb sky130_fd_sc_hd__buf_4
