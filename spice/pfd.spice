@@ -78,10 +78,10 @@ xlast_p last middle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 * on gate, high from the first tap's fall to the last tap's rise
 * Make each pair before breaking it at both ends of the pulse, one stage apart. The on gate rises
 * a stage before the off gate falls and falls a stage after it rises.
-xon_p1 on first vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 um: 40 ps rise into the switch gate at tt
-xon_p2 on last vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 um: 40 ps rise into the switch gate at tt
-xon_n1 on first on_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: stacked pair, 40 ps fall into the switch gate at tt
-xon_n2 on_stack last vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: stacked pair, 40 ps fall into the switch gate at tt
+xon_p1 on first vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 um: lifts a 4 um switch gate and 5 fF of wire
+xon_p2 on last vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 um: lifts a 4 um switch gate and 5 fF of wire
+xon_n1 on first on_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: stacked pair, pulls the same load down
+xon_n2 on_stack last vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: stacked pair, pulls the same load down
 
 * off gate, low while the middle tap is high
 * Build it as the on gate with both inputs tied, so that its edges come through the same stack and
