@@ -73,7 +73,7 @@ xcap_probe ramp 0 loop_cap
 
 .control
 set num_threads=1
-save i(vramp) v(xline.t0) v(xline.t16) v(up) v(dn) i(vheld_control) i(vcontrol)
+save i(vramp) v(xline.t0) v(xline.t16) v(upb) v(dn) i(vheld_control) i(vcontrol)
 save v(probe_ref) v(probe_fb) v(probe_dn) i(vprobe_control) v(xprobe_pump.dummy)
 * Search vctrl until t0 to t16 is one period within 2 ps on the second edge. The search starts from
 * the lock vctrl that this bench found at the locked corner of this supply in the CI run of
@@ -189,18 +189,18 @@ alter vheld_control dc = $&lock
 alter vprobe_control dc = $&lock
 option method=gear chgtol=2e-15
 tran 50p 76n
-* Both currents reach vctrl while up and dn are high.
+* Both currents reach vctrl while upb is low and dn is high.
 let up_start = -1
 let up_end = -1
 let dn_start = -1
 let dn_end = -1
-meas tran up_start when v(up)=$&half rise=5
+meas tran up_start when v(upb)=$&half fall=5
 meas tran dn_start when v(dn)=$&half rise=5
 let later_start = up_start
 if dn_start > up_start
   let later_start = dn_start
 end
-meas tran up_end when v(up)=$&half fall=1 td=$&later_start
+meas tran up_end when v(upb)=$&half rise=1 td=$&later_start
 meas tran dn_end when v(dn)=$&half fall=1 td=$&later_start
 if up_start < 0 | dn_start < 0 | up_end < 0 | dn_end < 0
   echo "Error: up or dn pulse not measured"

@@ -33,13 +33,13 @@ xdn_src dn_low dn_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 
 xdn_casc dn_common casn dn_low vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: vgs 0.75 V at ss leaves 0.15 V on the source
 
 * steering switches
-* Steer both currents with the same low-Vt nfets, whose sources sit at vctrl on both pairs, so that
-* the two pairs turn on and off at the same gate voltage at every corner and take identical drivers.
-* A pfet down pair with its source at vctrl and its body at vdd did not conduct at all at tt.
-xup_on vctrl up up_common vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um low Vt: conducts the pump current with vgs = vdd - vctrl, 0.73 V at ss
-xup_off dummy upb up_common vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xup_on
-xdn_on vctrl dn dn_common vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xup_on
-xdn_off dummy dnb dn_common vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xup_on
+* Steer the up current through pfets and the down current through nfets, so that the two pairs'
+* channel charge and gate coupling into vctrl have opposite signs. Identical low-Vt nfet pairs put
+* their channel charge into vctrl with the same sign and locked the loop 347 ps off at tt.
+xup_on vctrl upb up_common vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: conducts the pump current with 1.1 V vsg at ss
+xup_off dummy up up_common vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xup_on
+xdn_on vctrl dn dn_common vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: conducts the pump current with 0.9 V vgs at ss
+xdn_off dummy dnb dn_common vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xdn_on
 
 * dummy node held at vctrl
 xbuffer vctrl dummy dn_ref vdd vss pump_buffer

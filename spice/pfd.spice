@@ -58,13 +58,18 @@ xrst_sharp_p rst_sharp rst_delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 a
 xrst_late_n rst_late rst_sharp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: 40 ps fall into the two reset gates
 xrst_late_p rst_late rst_sharp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: releases the two reset gates in 40 ps
 
-* switch drivers, one circuit for both pairs
-xup_driver upq up upb vdd vss pfd_driver
+* switch drivers
+* Drive the pfet up pair through the mirror image of the nfet down pair's driver, one extra
+* inverter ahead of its taps. Each pair is then made one stage before it is broken at both ends of
+* its pulse, through parallel devices to make and stacked devices to break, so the width that each
+* pair conducts is set by the same taps and not by the strength of its gates. The extra inverter
+* only moves the up pulse in time.
+xup_driver upq upb up vdd vss pfd_driver_pfet
 xdn_driver dnq dn dnb vdd vss pfd_driver
 
 .ends pfd
 
-* switch driver, the same for both pairs
+* nfet pair driver
 .subckt pfd_driver q on off vdd vss
 
 * taps one stage apart
@@ -78,8 +83,8 @@ xlast_p last middle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 * on gate, high from the first tap's fall to the last tap's rise
 * Make each pair before breaking it at both ends of the pulse, one stage apart. The on gate rises
 * a stage before the off gate falls and falls a stage after it rises.
-xon_p1 on first vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 um: lifts a 4 um switch gate and 5 fF of wire
-xon_p2 on last vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 um: lifts a 4 um switch gate and 5 fF of wire
+xon_p1 on first vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 um: lifts a 2 um switch gate and 5 fF of wire
+xon_p2 on last vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 um: lifts a 2 um switch gate and 5 fF of wire
 xon_n1 on first on_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: stacked pair, pulls the same load down
 xon_n2 on_stack last vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: stacked pair, pulls the same load down
 
@@ -92,3 +97,30 @@ xoff_n1 off middle off_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0
 xoff_n2 off_stack middle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xon_n2
 
 .ends pfd_driver
+
+* pfet pair driver
+.subckt pfd_driver_pfet q onb off vdd vss
+
+* taps one stage apart, after an inverter
+xinput_n inverse q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84 um: the same load on upq as the down driver puts on dnq
+xinput_p inverse q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 1.68 um: the same load on upq as the down driver puts on dnq
+xfirst_n first inverse vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: drives a 4 um pfet of the nor gate
+xfirst_p first inverse vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: drives a 4 um pfet of the nor gate
+xmiddle_n middle first vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: drives both inputs of the off gate, one stage as long as the last tap
+xmiddle_p middle first vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: drives both inputs of the off gate, one stage as long as the last tap
+xlast_n last middle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: one input of the on gate
+xlast_p last middle vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: one input of the on gate
+
+* on gate, low from the first tap's rise to the last tap's fall
+xonb_n1 onb first vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: pulls a 4 um switch gate and 5 fF of wire down
+xonb_n2 onb last vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: pulls a 4 um switch gate and 5 fF of wire down
+xonb_p1 onb first onb_stack vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: stacked pair, lifts the same load
+xonb_p2 onb_stack last vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: stacked pair, lifts the same load
+
+* off gate, high while the middle tap is low
+xoff_n1 off middle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xonb_n1
+xoff_n2 off middle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xonb_n2
+xoff_p1 off middle off_stack vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xonb_p1
+xoff_p2 off_stack middle vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xonb_p2
+
+.ends pfd_driver_pfet
