@@ -721,7 +721,7 @@ def draw_charge_pump(library, loop_unit=LOOP_UNIT, loop_count=LOOP_COUNT):
     # up steering pair, drawn alike
     x = cascodes[-1].right + 600
     for gate, drain in (("upb", "vctrl"), ("up", "dummy")):
-        switch = Mos(c, "p", x, p_top - 2000, 2000, 150, 2, strap="bottom")
+        switch = Mos(c, "p", x, p_top - 1000, 1000, 150, 2, strap="bottom")
         tie(c, zone, row, switch, ["up_common", drain, "up_common"], gate)
         x = switch.right + 600
 
@@ -742,8 +742,8 @@ def draw_charge_pump(library, loop_unit=LOOP_UNIT, loop_count=LOOP_COUNT):
         x = pair.right + 600
 
     # buffer's pmos mirror load
-    load = Mos(c, "p", x, p_top - 2000, 2000, 500, 2, strap="bottom")
-    tie(c, zone, row, load, ["n_load", "vdd", "dummy"], "n_load")
+    load = Mos(c, "p", x, p_top - 2000, 2000, 1500, 6, strap="bottom")
+    tie(c, zone, row, load, ["n_load", "vdd", "n_load", "vdd", "dummy", "vdd", "dummy"], "n_load")
     c.box(LVTN, load.x - 180, load.y - 180, load.right + 180, load.top + 180)
     p_right = load.right
 
@@ -774,7 +774,7 @@ def draw_charge_pump(library, loop_unit=LOOP_UNIT, loop_count=LOOP_COUNT):
 
     # down steering pair, drawn alike
     for gate, drain in (("dn", "vctrl"), ("dnb", "dummy")):
-        switch = Mos(c, "n", x, n_low, 1000, 150, 2, strap="top")
+        switch = Mos(c, "n", x, n_low, 500, 150, 2, strap="top")
         tie(c, zone, row, switch, ["dn_common", drain, "dn_common"], gate)
         x = switch.right + 600
 
@@ -783,8 +783,8 @@ def draw_charge_pump(library, loop_unit=LOOP_UNIT, loop_count=LOOP_COUNT):
         pair = Mos(c, "n", x, n_low, 2000, 500, 4, strap="top")
         tie(c, zone, row, pair, ["tail_n", drain, "tail_n", drain, "tail_n"], gate)
         x = pair.right + 600
-    load = Mos(c, "n", x, n_low, 1000, 500, 2, strap="top")
-    tie(c, zone, row, load, ["p_load", "vss", "dummy"], "p_load")
+    load = Mos(c, "n", x, n_low, 1500, 1500, 4, strap="top")
+    tie(c, zone, row, load, ["vss", "p_load", "vss", "dummy", "vss"], "p_load")
     devices_right = max(p_right, load.right)
 
     # Draw the floor resistor as three straight segments in series below the ground rail. Each
@@ -792,9 +792,12 @@ def draw_charge_pump(library, loop_unit=LOOP_UNIT, loop_count=LOOP_COUNT):
     ends = resistor_array(c, 0, -2710, 50000, 3)
     c.vline(MET1, ends[0][1][0], ends[0][1][1], ends[1][1][1], width=400)
     c.vline(MET1, ends[1][0][0], ends[1][0][1], ends[2][0][1], width=400)
-    floor_x, floor_y = ends[2][1]
-    assert floor_x > devices_right + 600, "the floor riser would cross the nmos row"
-    c.box(MET1, floor_x - 165, floor_y - 160, floor_x + 165, floor_y + 160)
+    end_x, floor_y = ends[2][1]
+
+    # Run the riser up beside the device rows, jogging right below the ground rail if they reach
+    # past the resistor's end.
+    floor_x = max(end_x, devices_right + 800)
+    c.box(MET1, end_x - 165, floor_y - 160, floor_x + 165, floor_y + 160)
     c.via1(floor_x, floor_y)
     c.vline(MET2, floor_x, floor_y - 160, zone.y["floor_n"])
     zone.extend("floor_n", floor_x)
