@@ -198,6 +198,48 @@ Down current lost through a pfet pair
    6.4 uA up. Both pairs are now low-Vt nfets, whose sources sit at vctrl or the dummy node on
    both pairs, and which still carry the pump current at ss_1v62_m40 with 0.73 V of drive.
 
+Identical nfet pairs locked 347 ps off
+   Low-Vt nfet pairs on both sides, driven by one driver circuit, put their channel charge into
+   vctrl with the same sign. pump_match at tt gave +390 ps of net up charge at zero phase error,
+   and dll_lock at tt on the schematic settled at -347 ps. The up pair is pfets again and the
+   down pair nfets, whose charges into vctrl have opposite signs.
+
+Mirrored drivers left the switches' charge
+   With the up pair driven through the mirror image of the down pair's driver, and the buffer
+   replaced by an ideal follower in a diagnostic copy, the net up charge at zero phase error was
+   still +31 ps at tt, +39 ps at ff and +6 ps at ss. It scaled with the switch size, not with
+   the pump current: at half the switch widths it was -0.4, +5.7 and +4.7 ps. The switches are
+   now 2 um pfets and 1 um nfets, which still carry the pump current at ss.
+
+Buffer offset at ff
+   The buffer's nmos pair sees about 0.9 V more drain voltage on its diode side than on its
+   output side at the ff lock, and its mirror loads at L = 0.5 um turned that into 11.9 mV of
+   offset, worth about 16 ps of net charge. Loads at L = 1.5 um bring it to 4.9 mV. A cascoded
+   buffer with an input cascode driven from a level shift of the output held the offset within
+   1.2 mV at every corner, but it lost its unity crossing at ss above vctrl = 1.05 V, its offset
+   sigma over seeds was still 2.7 mV, and with a 114 um2 input pair its gate charge disturbed
+   pump_match's held currents by 23 to 25%, so it was not taken.
+
+Larger pump mirrors settled too slowly
+   Mirrors at lower gm/ID and 120 um2 per source read 1.3 to 3.7% up/down mismatch in
+   pump_match, because the held current is read 10 ns after the switch and the larger gates
+   had not settled. A DC deck gave 0.79% sigma over 30 seeds for the same mirrors. They were not
+   taken, and the pump keeps its mirrors.
+
+Trap could not measure the charge balance
+   Under trap the current of the source holding vctrl rang from point to point, and the net
+   charge per cycle scattered by about 0.3 fC, some 50 ps of skew, even at 1e-16 C and a 10 ps
+   step. pump_match integrates its charge run with Gear at dll_lock's tolerance and step.
+
+Wider bias devices fell in another model bin
+   A single 3.36 um floor device and a single 10 um nmos diode carried 7% more current than two
+   devices of half the width, and the line's slow end at ss was not measured. The doubled bias
+   uses separate instances at the old widths.
+
+Floor riser crossed the nmos row
+   The longer buffer loads made the pump's nmos row 3.4 um wider than the floor resistor, whose
+   riser then crossed it. The riser now jogs right on first metal below the ground rail.
+
 Lock counted on the last cycle of the window
    lock.py counted lock from the first cycle after which every error stayed within 15 ps, and
    at ff the last of 70 cycles happened to fall inside, which read as lock in 70 cycles. Lock
