@@ -2,7 +2,7 @@ DLL lock from reset
 * Tighten the charge tolerance, because at the default the pump charge per cycle at zero phase
 * error came out 0.26 fC off, against 0.03 fC at 2e-15.
 .options method=trap bypass=1 klu chgtol=2e-15
-.csparam cycles=70
+.csparam cycles=80
 .csparam relock_window=0
 .include benches/dll_loop.inc
 .end

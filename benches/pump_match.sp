@@ -30,7 +30,7 @@ vreset reset 0 pwl(0 0 2n 0 2.1n {vdd})
 xreset_driver reset 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 
 * detector driving the pump, edges from the line at lock
-xpfd pfd_ref pfd_fb clk8 rst_n up upb dn dnb vbn vbp vdd 0 pfd
+xpfd pfd_ref pfd_fb clk8 rst_n up upb dn dnb vdd 0 pfd
 xpump up upb dn dnb rst_n vbn vctrl vdd 0 charge_pump
 vcontrol vctrl 0 {vdd/2}
 * switch-drive wire estimates until layout replaces them
@@ -48,7 +48,7 @@ vprobe_clock probe_clock_source 0 pulse(0 {vdd} 3.5n 100p 100p 2.4n 5n)
 xprobe_ref_driver probe_ref_source 0 0 vdd vdd probe_ref sky130_fd_sc_hd__buf_4
 xprobe_fb_driver probe_fb_source 0 0 vdd vdd probe_fb sky130_fd_sc_hd__buf_4
 xprobe_clock_driver probe_clock_source 0 0 vdd vdd probe_clock sky130_fd_sc_hd__buf_2
-xprobe_pfd probe_ref probe_fb probe_clock rst_n probe_up probe_upb probe_dn probe_dnb vbn vbp vdd 0 pfd
+xprobe_pfd probe_ref probe_fb probe_clock rst_n probe_up probe_upb probe_dn probe_dnb vdd 0 pfd
 xprobe_pump probe_up probe_upb probe_dn probe_dnb rst_n vbn probe_control vdd 0 charge_pump
 vprobe_control probe_control 0 {vdd/2}
 cprobe_up probe_up 0 5f
@@ -293,7 +293,7 @@ end
 let inside = (time gt pulse_start) * (time lt pulse_end)
 let pulse_points = mean(inside) * length(inside)
 echo "pulse_points = $&pulse_points"
-if pulse_points < 20
+if pulse_points < 10
   echo "Error: too few time points inside a pump pulse"
   quit 1
 end

@@ -721,7 +721,7 @@ def draw_charge_pump(library, loop_unit=LOOP_UNIT, loop_count=LOOP_COUNT):
     # up steering pair, drawn alike
     x = cascodes[-1].right + 600
     for gate, drain in (("upb", "vctrl"), ("up", "dummy")):
-        switch = Mos(c, "p", x, p_top - 1000, 1000, 150, 2, strap="bottom")
+        switch = Mos(c, "p", x, p_top - 2000, 2000, 150, 2, strap="bottom")
         tie(c, zone, row, switch, ["up_common", drain, "up_common"], gate)
         x = switch.right + 600
 
@@ -774,7 +774,7 @@ def draw_charge_pump(library, loop_unit=LOOP_UNIT, loop_count=LOOP_COUNT):
 
     # down steering pair, drawn alike
     for gate, drain in (("dn", "vctrl"), ("dnb", "dummy")):
-        switch = Mos(c, "n", x, n_low, 500, 150, 2, strap="top")
+        switch = Mos(c, "n", x, n_low, 1000, 150, 2, strap="top")
         tie(c, zone, row, switch, ["dn_common", drain, "dn_common"], gate)
         x = switch.right + 600
 

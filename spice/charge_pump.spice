@@ -34,13 +34,12 @@ xdn_casc dn_common casn dn_low vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=
 
 * steering switches
 * Steer the up current through pfets and the down current through nfets, so that the two pairs'
-* channel charge and gate coupling into vctrl have opposite signs. Keep the switches small. At
-* twice these widths the pairs' channel charge left 31 ps of net up charge at zero phase error at
-* tt and 39 ps at ff, against -0.4 and +5.7 ps here with the buffer's offset taken out.
-xup_on vctrl upb up_common vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: conducts the pump current with 1.1 V vsg at ss
-xup_off dummy up up_common vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xup_on
-xdn_on vctrl dn dn_common vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: conducts the pump current with 0.9 V vgs at ss
-xdn_off dummy dnb dn_common vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xdn_on
+* channel charge and gate coupling into vctrl have opposite signs. Identical nfet pairs put their
+* channel charge into vctrl with the same sign and locked the loop 347 ps off at tt.
+xup_on vctrl upb up_common vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: conducts the pump current with 1.1 V vsg at ss
+xup_off dummy up up_common vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xup_on
+xdn_on vctrl dn dn_common vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: conducts the pump current with 0.9 V vgs at ss
+xdn_off dummy dnb dn_common vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xdn_on
 
 * dummy node held at vctrl
 xbuffer vctrl dummy dn_ref vdd vss pump_buffer

@@ -18,7 +18,7 @@ xline clk_ref vctrl vbn vbp start_d0 start_db0 start_d1 start_db1 start_d2 start
 + stop_d13 stop_db13 stop_d14 stop_db14 stop_d15 stop_db15 pfd_ref pfd_fb clk0 clk8 vdd vss vcdl
 
 * phase detector and pump
-xpfd pfd_ref pfd_fb clk8 rst_n up upb dn dnb vbn vbp vdd vss pfd
+xpfd pfd_ref pfd_fb clk8 rst_n up upb dn dnb vdd vss pfd
 xpump up upb dn dnb rst_n vbn vctrl vdd vss charge_pump
 
 * switch-drive wire estimates until layout replaces them

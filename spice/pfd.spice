@@ -1,6 +1,6 @@
 * Phase-frequency detector
 
-.subckt pfd ref fb clk8 rst_n up upb dn dnb vbn vbp vdd vss
+.subckt pfd ref fb clk8 rst_n up upb dn dnb vdd vss
 
 * input inverters, the same dummy load as every other tap
 xref_n refb ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um: equal to the tap dummy load
@@ -41,86 +41,71 @@ xrst_p2 rstb dnq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xrst_n1 rstb upq rst_mid vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 um: stacked pair pulls rstb down in 70 ps at ss
 xrst_n2 rst_mid dnq vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 um: stacked pair pulls rstb down in 70 ps at ss
 
-* reset delay from the line bias
-* Hold the reset back by two stages starved from the line's vbp and vbn, so that every pulse, even
-* at zero phase error, lasts long enough for both steering pairs to finish switching. Their delay
-* follows the cell delay, which the loop holds at 312.5 ps, and not the corner. Only the assert edge
-* is starved, and the release stays fast. The bias floor of the line keeps the delay finite while
-* vctrl is low.
-xrst_head rst_head vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 3.5 um at 0.25: the cell head's length, 7 fF on vbp, 440 ps of overlap at tt with xrst_foot
-xrst_slow_p rst_slow rstb rst_head vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84 um: small load on the starved node
-xrst_slow_n rst_slow rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um: fast release
-xrst_foot rst_foot vbn vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ 1.75 um at 0.5: the cell foot's length, 7 fF on vbn, 440 ps of overlap at tt with xrst_head
-xrst_delay_n rst_delay rst_slow rst_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um: small load on the starved node
-xrst_delay_p rst_delay rst_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84 um: fast release
-xrst_sharp_n rst_sharp rst_delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um: squares the starved edge
-xrst_sharp_p rst_sharp rst_delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84 um: squares the starved edge
-xrst_late_n rst_late rst_sharp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: 40 ps fall into the two reset gates
-xrst_late_p rst_late rst_sharp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: releases the two reset gates in 40 ps
+* reset delay
+* Hold the reset back by four inverters, so that every pulse, even at zero phase error, lasts long enough for both steering pairs to finish switching. Shorter pulses left the pump charge a steep function of pulse width, three times the pump current per second of phase error, and the loop rang at ff.
+xrst_d1_n rst_delay1 rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um: 50 ps at ss, a quarter of the 200 ps added
+xrst_d1_p rst_delay1 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84 um: 50 ps at ss, a quarter of the 200 ps added
+xrst_d2_n rst_delay2 rst_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xrst_d1_n
+xrst_d2_p rst_delay2 rst_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to xrst_d1_p
+xrst_d3_n rst_delay3 rst_delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xrst_d1_n
+xrst_d3_p rst_delay3 rst_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to xrst_d1_p
+xrst_d4_n rst_late rst_delay3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: 40 ps fall into the two reset gates
+xrst_d4_p rst_late rst_delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: releases the two reset gates in 40 ps
 
-* switch drivers
-* Drive the pfet up pair through the mirror image of the nfet down pair's driver, one extra
-* inverter ahead of its taps. Each pair is then made one stage before it is broken at both ends of
-* its pulse, through parallel devices to make and stacked devices to break, so the width that each
-* pair conducts is set by the same taps and not by the strength of its gates. The extra inverter
-* only moves the up pulse in time.
-xup_driver upq upb up vdd vss pfd_driver_pfet
-xdn_driver dnq dn dnb vdd vss pfd_driver
+* switch drivers, on edges two stages ahead of off edges
+* Every steering pair is made before it is broken, because at ss the pfet switches conduct only with their gates near 0 V and the common node of a pair left with both switches off takes most of a short pulse to recover.
+
+* up pair timing
+xup_a1_n up_a1 upq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um: light load on upq
+xup_a1_p up_a1 upq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84 um: light load on upq
+xup_a2_n up_a2 up_a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um: drives the nor gates, 70 ps at tt
+xup_a2_p up_a2 up_a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84 um: drives the nor gates, 70 ps at tt
+xup_a3_n up_a3 up_a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um: 40 ps at tt, half of the make-before-break gap
+xup_a3_p up_a3 up_a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84 um: 40 ps at tt, half of the make-before-break gap
+xup_a4_n up_a4 up_a3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um: 40 ps at tt, half of the make-before-break gap
+xup_a4_p up_a4 up_a3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84 um: 40 ps at tt, half of the make-before-break gap
+xup_b1_n up_b1 upq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um: light load on upq
+xup_b1_p up_b1 upq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84 um: light load on upq
+xup_b2_n up_b2 up_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um: 40 ps at tt, half of the make-before-break gap
+xup_b2_p up_b2 up_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84 um: 40 ps at tt, half of the make-before-break gap
+xup_b3_n up_b3 up_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um: 40 ps at tt, half of the make-before-break gap
+xup_b3_p up_b3 up_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84 um: 40 ps at tt, half of the make-before-break gap
+
+* pfet gates, early fall and late rise from two-input nor gates
+xupb_p1 upb_nor up_a2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: stacked pair, 90 ps rise into the vctrl switch at tt
+xupb_p2 upb up_a4 upb_nor vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: stacked pair, 90 ps rise into the vctrl switch at tt
+xupb_n1 upb up_a2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: 40 ps fall into the switch gate at tt
+xupb_n2 upb up_a4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: 40 ps fall into the switch gate at tt
+xup_p1 up_nor up_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: stacked pair, 90 ps rise into the dummy switch at tt
+xup_p2 up up_b3 up_nor vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: stacked pair, 90 ps rise into the dummy switch at tt
+xup_n1 up up_b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: 40 ps fall into the switch gate at tt
+xup_n2 up up_b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: 40 ps fall into the switch gate at tt
+
+* down pair timing
+* Start the down pair late on purpose. The nfet pair settles sooner than the pfet pair, which left 0.44 fC more down charge per cycle at zero phase error, 37 ps of static error at tt.
+xdn_a1_n dn_a1 dnq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.4 um length: delays the down pair's start, tuned against the drawn pump
+xdn_a1_p dn_a1 dnq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to xup_a1_p
+xdn_a2_n dn_a2 dn_a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xup_a2_n
+xdn_a2_p dn_a2 dn_a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to xup_a2_p
+xdn_a3_n dn_a3 dn_a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xup_a3_n
+xdn_a3_p dn_a3 dn_a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to xup_a3_p
+xdn_a4_n dn_a4 dn_a3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xup_a4_n
+xdn_a4_p dn_a4 dn_a3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to xup_a4_p
+xdn_b1_n dn_b1 dnq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.4 um length: delays the down pair's start, tuned against the drawn pump
+xdn_b1_p dn_b1 dnq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to xup_b1_p
+xdn_b2_n dn_b2 dn_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xup_b2_n
+xdn_b2_p dn_b2 dn_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to xup_b2_p
+xdn_b3_n dn_b3 dn_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xup_b3_n
+xdn_b3_p dn_b3 dn_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to xup_b3_p
+
+* nfet gates, early rise and late fall from two-input nand gates
+xdn_n1 dn_nand dn_b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: stacked pair, as fast as the pfet gates' rise
+xdn_n2 dn dn_b3 dn_nand vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: stacked pair, as fast as the pfet gates' rise
+xdn_p1 dn dn_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: 40 ps rise into the switch gate at tt
+xdn_p2 dn dn_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: 40 ps rise into the switch gate at tt
+xdnb_n1 dnb_nand dn_a2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: stacked pair, as fast as the pfet gates' rise
+xdnb_n2 dnb dn_a4 dnb_nand vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: stacked pair, as fast as the pfet gates' rise
+xdnb_p1 dnb dn_a2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: 40 ps rise into the switch gate at tt
+xdnb_p2 dnb dn_a4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: 40 ps rise into the switch gate at tt
 
 .ends pfd
-
-* nfet pair driver
-.subckt pfd_driver q on off vdd vss
-
-* taps one stage apart
-xfirst_n first q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84 um: the load of the two taps it replaces on q
-xfirst_p first q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 1.68 um: the load of the two taps it replaces on q
-xmiddle_n middle first vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: drives both inputs of the off gate, one stage as long as the last tap
-xmiddle_p middle first vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: drives both inputs of the off gate, one stage as long as the last tap
-xlast_n last middle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um: one input of the on gate
-xlast_p last middle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84 um: one input of the on gate
-
-* on gate, high from the first tap's fall to the last tap's rise
-* Make each pair before breaking it at both ends of the pulse, one stage apart. The on gate rises
-* a stage before the off gate falls and falls a stage after it rises.
-xon_p1 on first vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 um: lifts a 2 um switch gate and 5 fF of wire
-xon_p2 on last vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 um: lifts a 2 um switch gate and 5 fF of wire
-xon_n1 on first on_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: stacked pair, pulls the same load down
-xon_n2 on_stack last vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: stacked pair, pulls the same load down
-
-* off gate, low while the middle tap is high
-* Build it as the on gate with both inputs tied, so that its edges come through the same stack and
-* pull-ups as the on gate's.
-xoff_p1 off middle vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to xon_p1
-xoff_p2 off middle vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to xon_p2
-xoff_n1 off middle off_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xon_n1
-xoff_n2 off_stack middle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xon_n2
-
-.ends pfd_driver
-
-* pfet pair driver
-.subckt pfd_driver_pfet q onb off vdd vss
-
-* taps one stage apart, after an inverter
-xinput_n inverse q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84 um: the same load on upq as the down driver puts on dnq
-xinput_p inverse q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 1.68 um: the same load on upq as the down driver puts on dnq
-xfirst_n first inverse vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: drives a 4 um pfet of the nor gate
-xfirst_p first inverse vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: drives a 4 um pfet of the nor gate
-xmiddle_n middle first vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: drives both inputs of the off gate, one stage as long as the last tap
-xmiddle_p middle first vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: drives both inputs of the off gate, one stage as long as the last tap
-xlast_n last middle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: one input of the on gate
-xlast_p last middle vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: one input of the on gate
-
-* on gate, low from the first tap's rise to the last tap's fall
-xonb_n1 onb first vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: pulls a 4 um switch gate and 5 fF of wire down
-xonb_n2 onb last vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: pulls a 4 um switch gate and 5 fF of wire down
-xonb_p1 onb first onb_stack vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: stacked pair, lifts the same load
-xonb_p2 onb_stack last vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: stacked pair, lifts the same load
-
-* off gate, high while the middle tap is low
-xoff_n1 off middle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xonb_n1
-xoff_n2 off middle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xonb_n2
-xoff_p1 off middle off_stack vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xonb_p1
-xoff_p2 off_stack middle vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xonb_p2
-
-.ends pfd_driver_pfet
