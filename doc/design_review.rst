@@ -297,18 +297,21 @@ converter deck at tt under two step controls. Each case below comes from those r
        current (0.445 fC a cycle at 10.1 uA, 0.91 fC at 17.7 uA), and the L = 0.4 um inverters
        centred one corner only (-16, -7.5 and +3 ps at ff, tt and ss).
      - serious
-     - Both currents are steered by identical low-Vt nfet pairs whose sources sit at vctrl, so
-       the up and down pairs take one driver circuit each, with the same gates, sizes, stage
-       counts and overlap at both ends of a pulse. The trim inverters are gone.
-     - ``pump_skew`` at every corner, ``pump_match`` at sf_1v8_27 and fs_1v8_27 in the crossed
-       corners, ``lock_error``
+     - Not mended. Identical pfet pairs did not conduct down, identical nfet pairs locked 347 ps
+       off, and mirror-image drivers with a reset delay from the line bias left +17, +10 and
+       -15 ps of static error at tt, ss and ff on the drawn pump (design failures, Loop). The
+       detector with its trimmed drivers stays, and ``pump_match`` now measures the skew
+       directly through kit buffers.
+     - ``pump_skew`` at every corner, open in ``signoff/pending``; ``pump_match`` at sf_1v8_27 and
+       fs_1v8_27 in the crossed corners; ``lock_error``
    * - DR-30
      - The ring at ff with a period of about 10 cycles came from the line bias. vbn and vbp
        each carried about 1.9 pF against about 0.46 mS, two poles near 4 ns, and the line
        answered a vctrl step one to two cycles late. The bias comment claimed four times the
        cells' density, which the widths did not give.
      - serious
-     - Bias branches at twice their current and widths, and the comment made true.
+     - Bias branches at twice their current and widths at the cells' own density, and the
+       comment made true. The extracted poles are 78 to 113 MHz.
      - ``bias_pole`` (design target, ``vcdl_range.bias_pole_mhz``), ``lock_error`` over the last
        20 cycles
    * - DR-31
@@ -316,14 +319,17 @@ converter deck at tt under two step controls. Each case below comes from those r
        per second of phase error at ff, because the reset pulses lasted only 170 ps there. The
        loop gain near lock was 0.59 against 0.29 for large errors.
      - serious
-     - A reset delay that lets both pairs finish switching at every corner.
-     - ``pump_gain_ratio`` and ``pfd_overlap`` (design targets)
+     - Not mended. A reset delay starved from the line bias gave 1.05 to 1.27 times the pump
+       current, but only with the mirror-image drivers above, whose static error missed. With
+       the trimmed drivers the same delay left -45 ps at ff, so the short reset stays.
+     - ``pump_gain_ratio`` and ``pfd_overlap`` (design targets), open in ``signoff/pending``
    * - DR-32
      - The dummy-node buffer sat 10 mV above vctrl at the ff lock, because its two followers had
        unlike loads.
      - serious
-     - Buffer offset within 1 mV at the lock vctrl at every corner.
-     - ``pump_dummy_offset`` (design target)
+     - The buffer's mirror loads lengthened to 1.5 um, which brings the ff offset from 11.9 to
+       about 4 mV. A cascoded buffer that met 1 mV lost its margin at ss and was not drawn.
+     - ``pump_dummy_offset`` (design target), open in ``signoff/pending``
    * - DR-33
      - The converter benches' lock error is the simulator's: at their step control t16 swung
        from +25 to -128 ps with the loop held at its lock vctrl and no event.
@@ -341,22 +347,21 @@ converter deck at tt under two step controls. Each case below comes from those r
    * - DR-35
      - ready rose on the 64th clk0 edge while the loop at ff had not locked after 70 cycles.
      - minor
-     - Closed with DR-29 to DR-31.
-     - ``lock_before_ready``
+     - Lock at ff now takes 66 cycles after extraction, still after ready.
+     - ``lock_before_ready``, open in ``signoff/pending``
    * - DR-36
      - The static-error targets did not add up: a 2 mV buffer offset alone is about 7.8 ps at
        tt, and a longer overlap multiplies the random share (up to 8 ps at 216 ps of overlap in
        five seeds at tt).
      - serious
-     - Buffer offset within 1 mV, nominal and sigma. Overlap only as long as ff needs, at most
-       600 ps at ss. Up/down mismatch sigma at most 1%. Static error of each mismatch seed at
-       tt held to 15 ps, target 10.
+     - Static error of each mismatch seed at tt held to 15 ps, target 10, measured as the phase
+       error of zero net charge with the buffer and mirrors as drawn. Larger mirrors and a
+       buffer with 1 mV of offset sigma were tried and not taken (design failures, Loop).
      - ``pump_static_error_seed``, ``pump_static_error``, ``pump_dummy_offset_sigma``
    * - DR-37
      - Doubling the bias gives a pole near 76 MHz at ff and about 2.91 mW in all.
      - moderate
-     - Bias target 70 MHz with the gain near lock at most 0.5, and power measured with the
-       change in.
+     - Bias target 70 MHz, and power measured with the change in.
      - ``bias_pole``, ``power``
    * - DR-38
      - One bench of about 200 cycles cannot show both lock and relock at their limits.

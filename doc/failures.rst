@@ -207,9 +207,19 @@ Identical nfet pairs locked 347 ps off
 Mirrored drivers left the switches' charge
    With the up pair driven through the mirror image of the down pair's driver, and the buffer
    replaced by an ideal follower in a diagnostic copy, the net up charge at zero phase error was
-   still +31 ps at tt, +39 ps at ff and +6 ps at ss. It scaled with the switch size, not with
-   the pump current: at half the switch widths it was -0.4, +5.7 and +4.7 ps. The switches are
-   now 2 um pfets and 1 um nfets, which still carry the pump current at ss.
+   still +31 ps at tt, +39 ps at ff and +6 ps at ss on the schematic. It scaled with the switch
+   size, not with the pump current: at half the switch widths it was -0.4, +5.7 and +4.7 ps.
+   See the next note for what the drawn pump gave.
+
+Linear detector left the corners 32 ps apart
+   The mirror-image drivers, half-width switches and a reset delay starved from the line bias
+   (overlap 340 to 480 ps, charge slope 1.11 to 1.22 times the pump current) gave static errors
+   of +16.7, +10.4 and -14.9 ps at tt, ss and ff in pump_match on the drawn pump, and dll_lock
+   settled at +18 ps at tt and -15.5 ps at ff, where it no longer rang. Twice the drive
+   strength moved every corner by +25 to +37 ps of skew, and quarter-width switches gave -22.6,
+   -10.7 and +15.4 ps, so neither closes the spread. The trimmed drivers with the starved reset
+   delay gave -14.8, +18.3 and -45 ps. The detector as it was, with full-width switches, gave
+   +1.8, +3.3 and -11.0 ps and is kept.
 
 Buffer offset at ff
    The buffer's nmos pair sees about 0.9 V more drain voltage on its diode side than on its
@@ -235,6 +245,13 @@ Wider bias devices fell in another model bin
    A single 3.36 um floor device and a single 10 um nmos diode carried 7% more current than two
    devices of half the width, and the line's slow end at ss was not measured. The doubled bias
    uses separate instances at the old widths.
+
+Lock at ff still rings by 4 ps
+   With the bias poles above 70 MHz the ff lock no longer rings by 10 ps, but the kept detector's
+   charge slope near zero error is 2.3 to 2.6 times the pump current, and dll_lock on the drawn
+   core at ff settled at about -11 ps with a wobble of about 4 ps and a 10-cycle period: 15.8 ps
+   over the last 20 of 80 cycles, lock in 66. The buffer offset of about 4 mV at ff is worth
+   about 5 ps of it.
 
 Floor riser crossed the nmos row
    The longer buffer loads made the pump's nmos row 3.4 um wider than the floor resistor, whose
