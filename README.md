@@ -100,26 +100,26 @@ it never stays within 15 ps; the design failures describe what was tried.
 
 ### Schematic against extracted
 
-The schematic runs below used the line and pump schematics with no wire estimates (`--schematic`,
-2026-12-20); the extracted ones are those of the CI run of commit 14b36d1 on the same day, and the
-tap-step sigma is that of the separate taps_mc run.
+The schematic runs below used the line and pump schematics with no wire estimates (`signoff sim
+... --schematic` on the tree of commit 3cdeb31, 2026-12-21); the extracted ones are those of the
+CI run of that commit.
 
 | Figure | Source | tt | ss_1v62_m40 | ff_1v98_85 |
 |---|---|---|---|---|
-| vctrl at lock (V) | schematic | 0.698 | 0.832 | 0.630 |
-| | extracted | 0.743 | 0.892 | 0.665 |
-| Line delay at vctrl = vdd - 0.4 V (ns) | schematic | 1.87 | 2.94 | 1.44 |
-| | extracted | 2.30 | 3.57 | 1.76 |
-| Lock cycles | schematic | no lock | no lock | no lock |
-| | extracted | 32 | 46 | no lock |
-| Last-tap error over the last 20 cycles (ps) | schematic | 25.5 | 17.5 | 27.9 |
-| | extracted | 9.8 | 14.2 | 23.1 |
-| Tap-step sigma, mean of 20 seeds (ps) | schematic | 6.19 | | |
-| | extracted | 7.22 | | |
+| vctrl at lock (V) | schematic | 0.697 | 0.831 | 0.629 |
+| | extracted | 0.742 | 0.892 | 0.666 |
+| Lock cycles | schematic | no lock in 80 | 47 | no lock in 80 |
+| | extracted | 28 | 47 | 66 |
+| Last-tap error over the last 20 cycles (ps) | schematic | 22.8 | 6.0 | 24.4 |
+| | extracted | 5.2 | 8.7 | 15.8 |
+| Pump skew at zero phase error (ps) | schematic | +24.3 | +14.1 | +36.1 |
+| | extracted | -4.6 | -8.7 | +25.8 |
+| Lower bias pole (MHz) | schematic | 91.3 | 115.4 | 84.4 |
+| | extracted | 83.0 | 103.4 | 77.6 |
 
 The PFD's down-pair delay was tuned against the drawn pump, whose switch drives differ from the
-schematic's, so the schematic loop settles about 16 ps early at tt and does not stay within
-15 ps at any corner.
+schematic's, so the schematic loop does not stay within 15 ps at tt or ff. The schematic bias
+poles come from vcdl_range runs of 2026-12-21 on the same bias.
 
 ### CPU inside CI
 
@@ -174,14 +174,20 @@ Every row was met at every crossing. The only miss is the PFD overlap target at 
 with low RC, 354 ps against 250, the same as the locked ss corner gives in CI, where it is
 printed as a stretch row. The slow end of the line at ff_1v98_m40 has 0.29 ns to spare.
 
+pump_match at sf_1v8_27 and fs_1v8_27 (`signoff sim corners/crossed.toml pump_match`, 2026-12-21,
+on the drawn pump of commit 3cdeb31) gives a net charge at zero phase error of +44.7 and -51.3 ps
+of the pump current, against 5 ps. The up pair's pfets and the down pair's nfets move apart with
+the process skew, and that row stays open in `signoff/pending`.
+
 ## Design notes
 
 The delay line is 18 identical current-starved cells, a leading dummy, 16 cells and a trailing
 dummy, each tap loaded by three identical tap buffers. The third buffer of every tap drives a
 PFD-input replica and a clock inverter, so the PFD inputs (t0 and t16) and the clock outputs
 (clk0 on t0, clk8 on t8) see the same load as every other tap, and the clock wiring outside the
-core cannot shift the lock point. The line's bias generator runs at four times the density of
-the cells' own mirrors, so that its nodes follow vctrl within a cycle. The charge pump copies its
+core cannot shift the lock point. The line's bias generator runs at the cells' own current
+density and carries about twice the current of a single cell, so that both of its poles lie above
+70 MHz with the 18 cells as their load and the line follows vctrl within a cycle. The charge pump copies its
 currents from the line bias, plus a small floor from a kit poly resistor, and steers them
 between vctrl and a dummy node that a unity-gain buffer holds at vctrl. The PFD's inputs stay
 closed in reset and open together on a t8 edge, so the loop always starts from its shortest
@@ -236,8 +242,8 @@ check each one alone for DRC, LVS and its own row at every corner.
 
 | Block | Size | Picture |
 |---|---|---|
-| vcdl | 441.95 by 24.05 um | `doc/layout_vcdl.png` |
-| charge_pump | 54.72 by 23.02 um | `doc/layout_charge_pump.png` |
+| vcdl | 462.74 by 24.05 um | `doc/layout_vcdl.png` |
+| charge_pump | 58.37 by 23.02 um | `doc/layout_charge_pump.png` |
 
 The two pictures are written by `layout/draw.py --pictures doc`.
 
