@@ -69,8 +69,9 @@ Timing
 ------
 
 After ``rst_n`` rises, ``ready`` rises on the 64th ``clk_out`` edge, and events before that are
-ignored. The loop locks within 50 cycles at tt and ss_1v62_m40 after extraction. At ff_1v98_85
-its last tap still rings about 16 ps early after 70 cycles, which is open (see Performance).
+ignored. After extraction the loop locks in 28 cycles at tt and 47 at ss_1v62_m40. At ff_1v98_85
+it locks in 66 cycles, after ``ready`` rises, and its last tap sits about 11 ps early with a
+wobble of about 4 ps, which is open (see Performance).
 
 Each event has a fine-code cycle, the reference period in which its sampled taps run from code 0
 to code 15, and that cycle begins at the ``clk_out`` edge nearest to tap 0's crossing. ``valid``
@@ -115,15 +116,15 @@ earliest STOP kept came 5.3 ns after it.
 Power
 -----
 
-At tt, 200 MHz and one million conversions a second the converter takes 2.30 mW in its
-transistor circuit and the routed control takes 0.27 mW, 2.57 mW in all
+At tt, 200 MHz and one million conversions a second the converter takes 2.52 mW in its
+transistor circuit and the routed control takes 0.27 mW, 2.78 mW in all
 against a limit of 3.0 mW. The control's figure comes from OpenSTA on the routed design at
 tt_025C_1v80 with the switching activity of a gate-level run at that rate.
 
 Performance
 -----------
 
-Every figure below comes from the CI run of commit 96c4d9b on 2026-12-21 (``bash .ci/run`` on
+Every figure below comes from the CI run of commit 3cdeb31 on 2026-12-21 (``bash .ci/run`` on
 a clean clone). The delay line and the charge pump with its buffer and loop capacitor are
 extracted from their layouts (capacitance only), and the PFD, the interpolators and the kit cells
 are schematics. The model's parameters come from the extracted line and the schematic samplers
@@ -140,51 +141,63 @@ at the same corner and seed. A figure marked open stands in ``signoff/pending``.
      - Source
    * - Lock from reset (cycles)
      - 100
-     - 33
-     - 46
-     - no lock in 70, open
+     - 28
+     - 47
+     - 66
      - dll_lock, extracted line and pump
    * - Last tap against one period after lock (ps)
      - 15
-     - 12.0
-     - 10.0
-     - 20.6, open
+     - 5.2
+     - 8.7
+     - 15.8, open
      - dll_lock, extracted line and pump
    * - Relock after a one-period rst_n pulse (cycles)
      - 100
-     - 19
-     - 28
-     - 33
+     - 24
+     - 30
+     - 20
      - dll_relock, extracted line and pump
    * - Pump current after the supply ramp (uA)
      - at least 5
      - 19.0
-     - 8.5
+     - 8.4
      - 31.9
      - dll_start, extracted line and pump
    * - Error after release against the first cycle
      - 0.5
-     - 0.036
-     - 0.055
-     - 0.023
+     - 0.031
+     - 0.179
+     - 0.018
      - dll_start, extracted line and pump
    * - Pump buffer phase margin (deg)
      - 60
-     - 82.2
-     - 87.4
-     - 82.3
+     - 73.4
+     - 73.1
+     - 79.6
      - pump_buffer, extracted pump
+   * - Pump charge at zero phase error over the pump current (ps)
+     - within 5
+     - -4.6
+     - -8.7, open
+     - +25.8, open
+     - pump_match, extracted pump
+   * - Static error of each of 5 mismatch seeds (ps)
+     - within 15
+     - -12.7 to +36.7, open
+     -
+     -
+     - pump_match, extracted pump
    * - Tap-step sigma, mean of 20 seeds (ps)
      - 12.5
-     - 9.21
+     - 9.01
      -
      -
      - taps_mc, extracted line
    * - Sampler settling, strobe to q, worst input phase (ns)
      - 1.0
-     - 0.46
-     - 0.84
-     - 0.32
+     - 0.57
+     - 0.76
+     - 0.37
      - saff_settle, schematic
    * - START sweep: steps out of order, fine codes missing
      - 0, 0
@@ -218,25 +231,25 @@ at the same corner and seed. A figure marked open stands in ``signoff/pending``.
      - convert, extracted core
    * - Power, transistors and control (mW)
      - 3.0
-     - 2.57
+     - 2.78
      -
      -
      - power, extracted core, and the routed control
    * - DNL rms, worst of 5 seeds (LSB)
      - 0.05
-     - 0.0015
-     - 0.0029
-     - 0.0013
+     - 0.0008
+     - 0.0010
+     - 0.0012
      - model, parameters from the extracted line and schematic samplers
    * - INL rms, worst of 5 seeds (LSB)
      - 0.15
      - 0.0013
-     - 0.0022
-     - 0.0011
+     - 0.0024
+     - 0.0018
      - model, as above
    * - Model against in-circuit thresholds (LSB)
      - 0.05
-     - 0.0447
+     - 0.0435
      -
      -
      - model, core as wired against the model
@@ -275,7 +288,7 @@ so both figures are far below their limits.
 
 The fixed event of each sweep lies at least 60 ps from every threshold of its interpolator at
 each corner, a row of this project, which is open at tt and ff_1v98_85 for the START sweep
-(48.8 and 57.2 ps) and at ff_1v98_85 for the STOP sweep (51.6 ps). The codes are right at every
+(45.1 and 53.9 ps) and at ff_1v98_85 for the STOP sweep (54.0 ps). The codes are right at every
 corner.
 
 Curves
@@ -284,12 +297,12 @@ Curves
 .. figure:: lock_from_reset.png
 
    Last tap against one period from reset at the three corners, extracted line and pump
-   (dll_lock, CI run of commit 96c4d9b).
+   (dll_lock, CI run of commit 3cdeb31).
 
 .. figure:: start_sweep.png
 
    Codes with START swept over one period in half-LSB steps, extracted core (sweep_start,
-   CI run of commit 96c4d9b).
+   CI run of commit 3cdeb31).
 
 .. figure:: dnl_inl.png
 

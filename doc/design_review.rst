@@ -311,7 +311,7 @@ converter deck at tt under two step controls. Each case below comes from those r
        cells' density, which the widths did not give.
      - serious
      - Bias branches at twice their current and widths at the cells' own density, and the
-       comment made true. The extracted poles are 78 to 113 MHz.
+       comment made true. The lower extracted pole is 77.6 to 103.4 MHz.
      - ``bias_pole`` (design target, ``vcdl_range.bias_pole_mhz``), ``lock_error`` over the last
        20 cycles
    * - DR-31

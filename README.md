@@ -25,13 +25,13 @@ The code is `clamp(16 * Ncoarse - Nstart + Nstop, 0, 1023)`. The datasheet in
 
 ## Results
 
-The figures below come from the CI run of commit 96c4d9b on 2026-12-21 (`bash .ci/run` on a
+The figures below come from the CI run of commit 3cdeb31 on 2026-12-21 (`bash .ci/run` on a
 clean clone on this 8-core machine), with the delay line and charge pump extracted from their
 layouts (capacitance only) and the PFD, samplers, capture and kit cells as schematics. That run
-took 80 minutes and 509 CPU-minutes of user time. `signoff/vcdl.toml` and
-`signoff/charge_pump.toml` ended in SIGNOFF PASS (zero DRC errors, LVS match, extraction, and
-their own rows at every corner), and `signoff/tdc.toml` ended in SIGNOFF OPEN, with every failing
-row on `signoff/pending`. All three planted faults of `signoff/tdc.toml` were caught.
+took 79 minutes (4729 s) on 8 cores, and its benches 440 CPU-minutes of ngspice analysis without
+the faults; for its first 25 minutes the schematic runs of the next table shared the machine. `signoff/vcdl.toml` and `signoff/charge_pump.toml` ended
+in SIGNOFF PASS (zero DRC errors, LVS match, extraction, and their own rows at every corner), and
+`signoff/tdc.toml` ended in SIGNOFF OPEN, with every failing row on `signoff/pending`. All three planted faults of `signoff/tdc.toml` were caught.
 
 CPU is ngspice's own analysis time of one run inside that CI run, the largest over the corners
 and seeds of the bench, with the bench's time-out beside it. The model bench's figure adds the
@@ -39,64 +39,72 @@ analysis time of its three decks, and its code density adds about 2.5 CPU-minute
 
 | Row | Figure | Limit | tt | ss_1v62_m40 | ff_1v98_85 | CPU per run (time-out), min |
 |---|---|---|---|---|---|---|
-| lock_cycles | dll_lock.lock_cycles | 100 | 33 | 46 | **no lock, pending** | 11.0 (45) |
-| lock_error | dll_lock.last_tap_error_ps | 15 ps | 12.0 | 10.0 | **20.6, pending** | |
-| lock_before_ready (own) | dll_lock.lock_cycles | 60 | 33 | 46 | **pending** | |
-| relock (own) | dll_relock.relock_cycles | 100 | 19 | 28 | 33 | 10.5 (40) |
-| relock_before_ready (own) | dll_relock.relock_cycles | 60 | 19 | 28 | 33 | |
-| pump_start_current (own) | dll_start.pump_current_ua | at least 5 uA | 19.0 | 8.5 | 31.9 | 4.0 (25) |
-| start_error_ratio (own) | dll_start.error_ratio, cycles 41 to 45 | 0.5 | 0.036 | 0.055 | 0.023 | |
-| pump_buffer_stability | pump_buffer.phase_margin_deg | 60 deg | 82.2 | 87.4 | 82.3 | 2.1 (15) |
-| tap_step_mismatch | taps_mc.step_std_ps, mean of 20 seeds | 12.5 ps | 9.21 | | | 1.5 (10) |
-| saff_settle_time (own) | saff_settle.settle_worst_ns | 1.0 ns | 0.46 | 0.84 | 0.32 | 1.7 (10) |
-| start_sweep_monotonic | sweep_start.nonmonotonic_steps | 0 | 0 | 0 | 0 | 29.9 (70) |
+| lock_cycles | dll_lock.lock_cycles | 100 | 28 | 47 | 66 | 14.9 (45) |
+| lock_error | dll_lock.last_tap_error_ps | 15 ps | 5.2 | 8.7 | **15.8, pending** | |
+| lock_before_ready (own) | dll_lock.lock_cycles | 60 | 28 | 47 | **66, pending** | |
+| relock (own) | dll_relock.relock_cycles | 100 | 24 | 30 | 20 | 9.7 (40) |
+| relock_before_ready (own) | dll_relock.relock_cycles | 60 | 24 | 30 | 20 | |
+| pump_start_current (own) | dll_start.pump_current_ua | at least 5 uA | 19.0 | 8.4 | 31.9 | 3.9 (25) |
+| start_error_ratio (own) | dll_start.error_ratio, cycles 41 to 45 | 0.5 | 0.031 | 0.179 | 0.018 | |
+| pump_skew (own) | pump_match.skew_ps | within 5 ps | -4.6 | **-8.7, pending** | **+25.8, pending** | 5.3 (15) |
+| pump_static_error_seed (own) | pump_match.static_error_ps, 5 seeds | within 15 ps | **-12.7 to +36.7, pending** | | | |
+| pump_buffer_stability | pump_buffer.phase_margin_deg | 60 deg | 73.4 | 73.1 | 79.6 | 2.8 (15) |
+| tap_step_mismatch | taps_mc.step_std_ps, mean of 20 seeds | 12.5 ps | 9.01 | | | 1.8 (10) |
+| saff_settle_time (own) | saff_settle.settle_worst_ns | 1.0 ns | 0.57 | 0.76 | 0.37 | 1.3 (10) |
+| start_sweep_monotonic | sweep_start.nonmonotonic_steps | 0 | 0 | 0 | 0 | 29.5 (70) |
 | start_sweep_codes | sweep_start.missing_fine_codes | 0 | 0 | 0 | 0 | |
 | start_sweep_error | sweep_start.code_error_max_lsb | 1.5 LSB | 0.93 | 0.60 | 0.43 | |
-| start_sweep_fixed_margin (own) | sweep_start.fixed_margin_ps | at least 60 ps | **48.8, pending** | 112.2 | **57.2, pending** | |
-| stop_sweep_monotonic | sweep_stop.nonmonotonic_steps | 0 | 0 | 0 | 0 | 30.1 (70) |
+| start_sweep_fixed_margin (own) | sweep_start.fixed_margin_ps | at least 60 ps | **45.1, pending** | 112.1 | **53.9, pending** | |
+| stop_sweep_monotonic | sweep_stop.nonmonotonic_steps | 0 | 0 | 0 | 0 | 29.0 (70) |
 | stop_sweep_codes | sweep_stop.missing_fine_codes | 0 | 0 | 0 | 0 | |
 | stop_sweep_error | sweep_stop.code_error_max_lsb | 1.5 LSB | 0.44 | 0.56 | 0.45 | |
-| stop_sweep_fixed_margin (own) | sweep_stop.fixed_margin_ps | at least 60 ps | 76.7 | 110.3 | **51.6, pending** | |
-| conversion_typical | convert.code_error_max_lsb | 1.5 LSB | 0.52 | | | 25.6 (60) |
-| power | power.total_mw | 3.0 mW | 2.57 (transistors 2.30, control 0.27) | | | 8.7 (30) |
-| dnl_rms | model.dnl_rms_lsb, worst of 5 seeds | 0.05 LSB | 0.0015 | 0.0029 | 0.0013 | 5.7 seeded, 9.1 at tt, plus about 2.5 of density (30) |
-| inl_rms | model.inl_rms_lsb, worst of 5 seeds | 0.15 LSB | 0.0013 | 0.0022 | 0.0011 | |
-| model_thresholds | model.threshold_error_max_lsb | 0.05 LSB | 0.0447 | | | 9.1 at tt (30) |
+| stop_sweep_fixed_margin (own) | sweep_stop.fixed_margin_ps | at least 60 ps | 81.6 | 111.8 | **54.0, pending** | |
+| conversion_typical | convert.code_error_max_lsb | 1.5 LSB | 0.52 | | | 23.9 (60) |
+| power | power.total_mw | 3.0 mW | 2.78 (transistors 2.52, control 0.27) | | | 9.0 (30) |
+| dnl_rms | model.dnl_rms_lsb, worst of 5 seeds | 0.05 LSB | 0.0008 | 0.0010 | 0.0012 | 8.0 at tt, less seeded, plus about 2.5 of density (30) |
+| inl_rms | model.inl_rms_lsb, worst of 5 seeds | 0.15 LSB | 0.0013 | 0.0024 | 0.0018 | |
+| model_thresholds | model.threshold_error_max_lsb | 0.05 LSB | 0.0435 | | | 8.0 at tt (30) |
 | ctrl_bench | ctrl_bench.failures | 0 | 0 | | | about 1 (5) |
 | ctrl_reset | ctrl_reset.unknown_outputs | 0 | 0 | | | seconds |
-| ctrl_route | ctrl_flow.route_violations | 0 | 0 | | | flow in `make`, 5.4 CPU-min, 4.1 min wall |
+| ctrl_route | ctrl_flow.route_violations | 0 | 0 | | | flow in `make`, about 5 CPU-min |
 | ctrl_setup | ctrl_flow.setup_slack_ns, worse of ss_n40C_1v60 and ss_100C_1v60 | at least 0 | 0.141 | | | |
 | ctrl_hold | ctrl_flow.hold_slack_ns, worst of three Liberty files | at least 0 | 0.053 | | | |
 | line_delay_headroom (vcdl.toml) | vcdl_headroom.delay_ns | below 5 ns | 2.30 | 3.57 | 1.76 | under 1 (20) |
-| pump_buffer_margin (charge_pump.toml) | pump_buffer_alone.phase_margin_deg | 60 deg | 82.3 | 79.7 | 80.4 | 0.1 (10) |
+| pump_buffer_margin (charge_pump.toml) | pump_buffer_alone.phase_margin_deg | 60 deg | 71.2 | 72.7 | 70.1 | 0.1 (10) |
 
-The threshold comparison leaves 0.0053 LSB (1.7 ps) of margin. Its worst sampler is STOP
-sampler 0, 14 ps from the model, in a locked-core run whose own static error was 20.2 ps. The
-tap-step sigma rose from 7.22 ps to 9.21 ps when taps_mc took the interpolators' 2 fF wire
-estimate on every sampler input, which its loads had lacked.
+The threshold comparison leaves 0.0065 LSB (2.0 ps) of margin. The seeds of pump_match show the
+pump's random share of the static error, from the up/down mirrors and the buffer's offset sigma
+(3.8 mV), with a short overlap. The linear detector and better matched pump that would remove it
+are described in the design failures.
 
 Stretch rows and design targets, from the same run:
 
 | Row | Limit | tt | ss_1v62_m40 | ff_1v98_85 | CPU per run (time-out), min |
 |---|---|---|---|---|---|
-| lock_cycles_target | 50 cycles | 33 | 46 | no lock | |
-| lock_error_target | 10 ps | **12.0** | 10.0 | no lock | |
-| saff_aperture_sigma, 5 seeds | 3 ps | 1.65 | | | |
-| pump_static_error, 5 seeds | 10 ps | 0.55 to 8.08 | | | 2.4 (15) |
-| pfd_overlap | 250 ps | 216.5 | **353.9** | 133.0 | |
-| pump_mismatch | 2% | 0.135 | 0.047 | 0.035 | |
-| line_delay_fast_end | 4.0 ns | 2.26 | 3.48 | 1.73 | 2.6 (20) |
+| lock_cycles_target | 50 cycles | 28 | 47 | **66** | |
+| lock_error_target | 10 ps | 5.2 | 8.7 | **15.8** | |
+| saff_aperture_sigma, 5 seeds | 3 ps | 1.18 | | | |
+| pump_static_error, 5 seeds | within 10 ps | **-12.7 to +36.7** | | | |
+| pfd_overlap | 250 to 600 ps | **185.6** | 331.4 | **111.7** | |
+| pump_gain_ratio | 0.8 to 1.3 | **2.58** | **2.61** | **2.35** | |
+| pump_dummy_offset | within 1 mV | **2.2** | **-1.5** | **4.2** | |
+| pump_dummy_offset_sigma, 5 seeds | 1 mV | **3.8** | | | |
+| pump_mismatch | 2% | 0.128 | 0.130 | 0.013 | |
+| bias_pole | at least 70 MHz | 83.0 | 103.4 | 77.6 | 2.1 (20) |
+| line_delay_fast_end | 4.0 ns | 2.26 | 3.48 | 1.73 | |
 | line_delay_lock_headroom | 4.5 ns | 2.30 | 3.57 | 1.76 | |
-| line_delay_slow_end | at least 6.5 ns | 8.39 | 11.64 | 8.03 | |
-| inl_rms_goal | 0.08 LSB | 0.0013 | 0.0022 | 0.0011 | |
+| line_delay_slow_end | at least 6.5 ns | 8.49 | 11.78 | 8.17 | |
+| inl_rms_goal | 0.08 LSB | 0.0013 | 0.0024 | 0.0018 | |
 | jitter_estimate, from .noise | 0.03 LSB | 0.0014 | | | under 1 (5) |
 
-The loop gain per cycle at lock, from pump_match, is 0.25, 0.17 and 0.41 at tt, ss_1v62_m40 and ff_1v98_85. The
-sweeps print the last tap's lock error as the converter sees it, a mean of -52.6, +29.6 and
-+47.8 ps at the three corners, against -7.5, about +3 and about -16 ps in dll_lock. That gap
+The loop gain per cycle at lock, from pump_match at the pump current, is 0.26, 0.18 and 0.43 at
+tt, ss_1v62_m40 and ff_1v98_85, and the detector's charge slope near zero error is 2.3 to 2.6
+times that. The sweeps print the last tap's lock error as the converter sees it, a mean of
+-50.2, -86.1 and +36.1 ps at the three corners, against +5, +9 and -11 ps in dll_lock. That gap
 comes from the converter benches' looser step control and is open in `signoff/pending`. At
-ff_1v98_85 the extracted loop settles near -16 ps and rings with a period of about 10 cycles, so
-it never stays within 15 ps; the design failures describe what was tried.
+ff_1v98_85 the bias poles now lie above 70 MHz and the 10-cycle ring of earlier runs has shrunk to
+a wobble of about 4 ps about -11 ps, which still reaches 15.8 ps; the design failures describe
+what was tried.
 
 ### Schematic against extracted
 
@@ -123,33 +131,31 @@ poles come from vcdl_range runs of 2026-12-21 on the same bias.
 
 ### CPU inside CI
 
-CPU-minutes of ngspice analysis over all runs of each bench in the CI run of commit 96c4d9b, with
-the run of commit 14b36d1 beside it.
+CPU-minutes of ngspice analysis over all runs of each bench in the CI run of commit 3cdeb31, with
+the run of commit 96c4d9b beside it.
 
-| Bench | Runs | 96c4d9b | 14b36d1 |
+| Bench | Runs | 3cdeb31 | 96c4d9b |
 |---|---|---|---|
-| sweep_start, sweep_stop | 6 | 176.6 | 185.1 |
-| model (3 corners and 5 seeds, and tt) | 16 | 85.8, and about 40 of density | 80.1, and its density |
-| dll_lock | 3 | 29.8 | 58.4 |
-| dll_relock | 3 | 30.7 | 47.3 |
-| taps_mc (20 seeds) | 20 | 20.4 | 47.1 |
-| pump_match (3 corners and 5 seeds) | 8 | 17.0 | 32.5 |
-| convert | 1 | 25.6 | 26.4 |
-| dll_start | 3 | 11.3 | 21.1 |
-| vcdl_range | 3 | 7.3 | 14.1 |
-| saff_settle (3 corners and 5 seeds) | 8 | 12.1 | 12.2 |
-| pump_buffer | 3 | 5.4 | 12.0 |
-| power | 1 | 8.7 | 9.9 |
-| planted faults (pump_up_down_swap, stop_tap_swap, sync_half_period) | 5 | 21.8, and the model's density | 26.7 |
-| control flow, in `make` | 1 | about 5 | 5.4 |
+| sweep_start, sweep_stop | 6 | 173.9 | 176.6 |
+| model (3 corners and 5 seeds, and tt) | 16 | 74.5, and its density | 85.8, and about 40 of density |
+| dll_lock (80 cycles, was 70) | 3 | 38.0 | 29.8 |
+| dll_relock | 3 | 28.0 | 30.7 |
+| taps_mc (20 seeds) | 20 | 21.3 | 20.4 |
+| pump_match (3 corners and 5 seeds, now with the charge run) | 8 | 37.4 | 17.0 |
+| convert | 1 | 23.9 | 25.6 |
+| dll_start | 3 | 11.2 | 11.3 |
+| vcdl_range | 3 | 6.2 | 7.3 |
+| saff_settle (3 corners and 5 seeds) | 8 | 9.3 | 12.1 |
+| pump_buffer | 3 | 7.3 | 5.4 |
+| power | 1 | 9.0 | 8.7 |
+| planted faults (pump_up_down_swap, stop_tap_swap, sync_half_period) | 5 | 17.6, and the model's density | 21.8, and the model's density |
+| control flow, in `make` | 1 | about 5 | about 5 |
 
-That is 431 CPU-minutes of ngspice analysis in `signoff/tdc.toml` without the faults, and 509
-CPU-minutes of user time and 80 minutes in all, against the plan's budget of 420 with the model
-and 55 minutes on 8 cores. The cuts of this run against the last were the loop and block benches
-on KLU, the lock searches started from the last CI run's lock vctrl with a Newton step, shorter
-windows in vcdl_range and a start-up ratio over 45 cycles rather than 60. The six sweeps alone
-take 177 CPU-minutes, and no cut there kept every slot and corner. The code density of the model
-takes about 2.5 CPU-minutes a run in its Verilator harness. The gap stands in `signoff/pending`.
+That is 440 CPU-minutes of ngspice analysis in `signoff/tdc.toml` without the faults, against the
+plan's budget of 420 CPU-minutes with the model and about 70 minutes on 8 cores. The loop work
+added 20 CPU-minutes to pump_match, for its charge run at dll_lock's tolerance, and 8 to dll_lock,
+for its ten more cycles. The six sweeps alone take 174 CPU-minutes. The gap stands in
+`signoff/pending`.
 
 ## Crossed corners
 
@@ -186,8 +192,8 @@ dummy, each tap loaded by three identical tap buffers. The third buffer of every
 PFD-input replica and a clock inverter, so the PFD inputs (t0 and t16) and the clock outputs
 (clk0 on t0, clk8 on t8) see the same load as every other tap, and the clock wiring outside the
 core cannot shift the lock point. The line's bias generator runs at the cells' own current
-density and carries about twice the current of a single cell, so that both of its poles lie above
-70 MHz with the 18 cells as their load and the line follows vctrl within a cycle. The charge pump copies its
+density with about 245 uA at the tt lock, so that both of its poles lie above 70 MHz with the
+18 cells as their load and the line follows vctrl within a cycle. The charge pump copies its
 currents from the line bias, plus a small floor from a kit poly resistor, and steers them
 between vctrl and a dummy node that a unity-gain buffer holds at vctrl. The PFD's inputs stay
 closed in reset and open together on a t8 edge, so the loop always starts from its shortest
