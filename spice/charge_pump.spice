@@ -3,7 +3,7 @@
 .subckt charge_pump up upb dn dnb rst_n vbn vctrl vdd vss
 
 * copy of the cell current
-xcopy ref_p vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 um at 0.5: a tenth of the line bias diode, about 5 uA of the 7.7 uA pump current at the tt lock
+xcopy ref_p vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 um at 0.5: a twentieth of the line bias diodes, about 5 uA of the 7.7 uA pump current at the tt lock
 
 * fixed floor from a poly resistor
 xfloor_r vdd floor_n vss sky130_fd_pr__res_high_po_0p35 l=150 $ 140 kOhm: the floor reference, about 5.4 uA at tt
