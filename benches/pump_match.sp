@@ -282,6 +282,8 @@ let dummy_offset_mv = (dummy_level - lock) * 1e3
 echo "dummy_offset_mv = $&dummy_offset_mv"
 
 * time points inside one down pulse near zero error
+* Fail below ten points, where the charge is no longer resolved. The detector's shortest pulses,
+* about 110 ps at ff, take 12 points at dll_lock's 50 ps largest step.
 let pulse_start = -1
 let pulse_end = -1
 meas tran pulse_start when v(probe_dn)=$&half rise=1 td=45n
