@@ -382,3 +382,24 @@ converter deck at tt under two step controls. Each case below comes from those r
      - The co-simulation's factor measured on a short deck before the budget counts on it, and
        a sweep over 35 CPU-minutes split in two.
      - pending, ``ci_budget`` in ``signoff/pending``
+
+Later findings
+--------------
+
+Findings of runs made after the fourth review, each with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-1
+     - On every strobe the sampler's window_end swung about 0.5 V past either rail, putting
+       2.53 V across the boost pfets at ff_1v98_85.
+     - serious
+     - window_end timed by an nfet gate capacitor, within 0.065 V of the rails.
+     - ``saff_junction_bias``, ``saff_device_voltage`` (open at tt and ff)

@@ -340,6 +340,29 @@ Aperture sigma of 3.4 ps
    timing and its mismatch. The second inverter is 0.3 um long, and the sigma is 1.65 ps over
    five seeds.
 
+window_end driven past the rails
+   The node that closes the boost window came from an inverter of two 1 um long devices. On each
+   strobe the channel charge of xend_n turning off and of xend_p turning on drove window_end to
+   -0.48 V at tt and -0.55 V at ff_1v98_85, and the strobe's fall drove it 0.45 to 0.49 V above
+   the supply, so the boost pfets saw up to 2.53 V and xend_n's drain junction was forward
+   biased by 0.55 V (saff_stress on the sampler of commit e43acbc, 5 ps largest step). No bench
+   looked at device voltages, and the timing rows held. window_end now comes from a 0.5 um pfet
+   and a minimum nfet into 1.4 by 1 um of nfet gate, which holds it within 0.065 V of the rails
+   with the window at 400, 650 and 300 ps at tt, ss_1v62_m40 and ff_1v98_85 (400, 640 and 290
+   before). A MIM capacitor in place of the nfet gate gave a window at ss twice that at tt.
+
+Clock and input feedthrough past the rails
+   With window_end mended, saff_stress still finds spikes of 0.1 to 0.26 V past a rail, a few
+   tens of ps long, on other nodes. The largest at tt is sd, which d's rising edge lifts through
+   the input device just as the precharge lets go: 0.205 V above the supply, so the input device
+   sees 2.005 V from drain to body against 1.95 V. At ff_1v98_85 the ceiling is the supply itself,
+   and there the strobe from the kit's buf_8 rises 0.034 V and db from the tap buffer 0.073 V
+   above it, so the tail and input devices exceed it whatever the sampler does. Removing the sd
+   and sdb precharge, and adding 1 by 1 um gate capacitors on sd and sdb, each met the ceiling
+   at tt by under 0.02 V at a 5 ps largest step, which reads about 0.015 V low there. The first
+   moved the aperture by 5 to 8 ps and the second tripled the capacitance of the input pair's
+   drains, so neither was kept, and the row stays open.
+
 Conversion control
 ------------------
 

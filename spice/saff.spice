@@ -26,8 +26,12 @@ xhold_clock_p clk_late clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2
 xhold_clock_n clk_late clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.3 um long like xhold_clock_p, the falling edge only ends a conversion
 xstart_p window_start clk_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: the rising edge only ends a conversion
 xstart_n window_start clk_late vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84 um: opens the window in one fast edge
-xend_p window_end window_start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 um long: window open 400 ps at tt, 640 ps at ss
-xend_n window_end window_start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 um long, matched to xend_p
+* Keep long channels off window_end, because their channel charge throws it past the rails on
+* every strobe. A gate capacitor sets the window instead, and its threshold, high at ss and
+* -40 C, holds the window at ss near 1.6 times that at tt.
+xend_p window_end window_start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.5 um long: with xwindow_cap, window open 400 ps at tt, 650 ps at ss
+xend_n window_end window_start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: the least channel charge into window_end as it turns off
+xwindow_cap vss window_end vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 1.4 by 1 um of gate: about 12 fF, holds window_end within 0.07 V of the rails
 
 * Give regeneration a ground path of its own, enabled after the input phase, so that an output
 * left at mid-rail by an input that fell during evaluation still reaches ground. Enabling it at
