@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all build cosim model demo test pytest ctrl-test ctrl-flow signoff crossed tables layout clean
+.PHONY: all build cosim model demo test pytest ctrl-test ctrl-flow signoff crossed converge tables layout clean
 
 all: build
 
@@ -57,6 +57,10 @@ signoff: build
 # Run each block's shortest bench at the crossed corners, outside CI
 crossed: build
 	signoff run corners/crossed.toml
+
+# Run dll_lock at a converged step and at half of it, outside CI
+converge: layout
+	signoff run -j 6 corners/converge.toml
 
 # Regenerate the sizing tables
 tables:

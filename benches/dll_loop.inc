@@ -1,6 +1,6 @@
 * DLL with its loads, reset through kit buffers, and the per-cycle lock error
 * The deck that includes this sets cycles (reference cycles run from reset) and relock_window
-* (cycles run after a one-period rst_n pulse, none when 0).
+* (cycles run after a one-period rst_n pulse, none when 0), and max_step (the largest time step).
 .include spice/vcdl.spice
 .include spice/charge_pump.spice
 .include spice/dll.spice
@@ -62,7 +62,7 @@ else
   let stop_time = release + (cycles + 4) * period
   alter @vreset[pwl] = [ 0 0 $&release 0 $&release_top $&supply ]
 end
-tran 50p $&stop_time
+tran 50p $&stop_time 0 $&max_step
 
 * per-cycle error of t16 against the next t0, numbered from the release
 let release_cross = -1

@@ -5,5 +5,6 @@ DLL relock after a one-period reset pulse
 .options method=trap bypass=1 klu
 .csparam cycles=60
 .csparam relock_window=55
+.csparam max_step=50p
 .include benches/dll_loop.inc
 .end
