@@ -28,10 +28,10 @@ def read_conversions(path):
     return sorted(points)
 
 
-def plot_lock(spec, out):
+def plot_lock(spec, out, bench="dll_lock"):
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     for corner in CORNERS:
-        errors = read_errors(spec / "dll_lock" / corner / "lock_errors.txt")
+        errors = read_errors(spec / bench / corner / "lock_errors.txt")
         axes.plot(range(1, len(errors) + 1), errors, label=corner, linewidth=1)
     axes.axhspan(-15, 15, color="0.85", label="lock band, 15 ps")
     axes.set_ylim(-60, 60)
@@ -65,9 +65,14 @@ def plot_sweep(spec, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=Path, help="the spec folder of a signoff run of signoff/tdc.toml")
+    parser.add_argument("--lock", type=Path,
+                        help="the spec folder of a make converge run, whose converged lock records are plotted")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     args = parser.parse_args(argv)
-    plot_lock(args.spec, args.out / "lock_from_reset.png")
+    if args.lock:
+        plot_lock(args.lock, args.out / "lock_from_reset.png", bench="dll_lock_converged")
+    else:
+        plot_lock(args.spec, args.out / "lock_from_reset.png")
     plot_sweep(args.spec, args.out / "start_sweep.png")
     return 0
 
