@@ -246,12 +246,17 @@ Wider bias devices fell in another model bin
    devices of half the width, and the line's slow end at ss was not measured. The doubled bias
    uses separate instances at the old widths.
 
-Lock at ff still rings by 4 ps
-   With the bias poles above 70 MHz the ff lock no longer rings by 10 ps, but the kept detector's
-   charge slope near zero error is 2.3 to 2.6 times the pump current, and dll_lock on the drawn
-   core at ff settled at about -11 ps with a wobble of about 4 ps and a 10-cycle period: 15.8 ps
-   over the last 20 of 80 cycles, lock in 66. The buffer offset of about 4 mV at ff is worth
-   about 5 ps of it.
+Lock error from device bypass
+   dll_lock ran with device bypass and no largest step, so between the pump's pulses the step
+   grew to 50 ps and bypassed devices kept stale currents. The last tap wandered from cycle to
+   cycle, between about -4 and -14 ps at ff_1v98_85, which read as a ring of the loop: 15.8 ps
+   over the last 20 of 80 cycles and lock in 66 in the CI run of commit 3cdeb31. With bypass on,
+   a smaller step made it worse (5 ps and 1e-15 C at ff: -2.5 to -18.3 ps and no lock in 80
+   cycles). Without bypass the loop settles to within 0.1 ps, at -1.5, +0.2 and -9.6 ps at tt,
+   ss_1v62_m40 and ff_1v98_85 with a 5 ps largest step, and locks in 27, 47 and 23 cycles.
+   That step costs 36 to 39 CPU-minutes a run, so ``dll_lock`` runs without bypass at 20 ps,
+   which settles at +3.0, +1.2 and -8.5 ps for the CPU that it took before, and ``make
+   converge`` runs 5 ps and 2.5 ps.
 
 Floor riser crossed the nmos row
    The longer buffer loads made the pump's nmos row 3.4 um wider than the floor resistor, whose
