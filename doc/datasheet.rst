@@ -69,9 +69,10 @@ Timing
 ------
 
 After ``rst_n`` rises, ``ready`` rises on the 64th ``clk_out`` edge, and events before that are
-ignored. After extraction the loop locks in 28 cycles at tt and 47 at ss_1v62_m40. At ff_1v98_85
-it locks in 66 cycles, after ``ready`` rises, and its last tap sits about 11 ps early with a
-wobble of about 4 ps, which is open (see Performance).
+ignored. After extraction the loop locks in 27 cycles at tt, 47 at ss_1v62_m40 and 23 at
+ff_1v98_85, so at every corner it has locked before ``ready`` rises. Its last tap then settles
+1.5 ps early at tt, 0.2 ps late at ss_1v62_m40 and 9.6 ps early at ff_1v98_85, steady to within
+0.1 ps (see Performance).
 
 Each event has a fine-code cycle, the reference period in which its sampled taps run from code 0
 to code 15, and that cycle begins at the ``clk_out`` edge nearest to tap 0's crossing. ``valid``
@@ -124,8 +125,9 @@ tt_025C_1v80 with the switching activity of a gate-level run at that rate.
 Performance
 -----------
 
-Every figure below comes from the CI run of commit 3cdeb31 on 2026-12-21 (``bash .ci/run`` on
-a clean clone). The delay line and the charge pump with its buffer and loop capacitor are
+Every figure below comes from the CI run of commit 070c703 on 2026-12-22 (``bash .ci/run`` on
+a clean clone), except lock and the last tap, which come from ``make converge`` at a 5 ps
+largest step (see the README, "Lock at a converged step"). The delay line and the charge pump with its buffer and loop capacitor are
 extracted from their layouts (capacitance only), and the PFD, the interpolators and the kit cells
 are schematics. The model's parameters come from the extracted line and the schematic samplers
 at the same corner and seed. A figure marked open stands in ``signoff/pending``.
@@ -141,21 +143,21 @@ at the same corner and seed. A figure marked open stands in ``signoff/pending``.
      - Source
    * - Lock from reset (cycles)
      - 100
-     - 28
+     - 27
      - 47
-     - 66
-     - dll_lock, extracted line and pump
+     - 23
+     - dll_lock_converged, extracted line and pump, ``make converge``
    * - Last tap against one period after lock (ps)
      - 15
-     - 5.2
-     - 8.7
-     - 15.8, open
-     - dll_lock, extracted line and pump
+     - 1.5
+     - 0.2
+     - 9.6
+     - dll_lock_converged, extracted line and pump, ``make converge``
    * - Relock after a one-period rst_n pulse (cycles)
      - 100
      - 24
      - 30
-     - 20
+     - 22
      - dll_relock, extracted line and pump
    * - Pump current after the supply ramp (uA)
      - at least 5
@@ -195,10 +197,22 @@ at the same corner and seed. A figure marked open stands in ``signoff/pending``.
      - taps_mc, extracted line
    * - Sampler settling, strobe to q, worst input phase (ns)
      - 1.0
-     - 0.57
-     - 0.76
-     - 0.37
+     - 0.47
+     - 0.75
+     - 0.31
      - saff_settle, schematic
+   * - Sampler devices, largest voltage across two terminals (V)
+     - 1.95, or the supply where higher
+     - 2.005, open
+     - 1.884
+     - 2.158, open
+     - saff_stress, schematic
+   * - Sampler devices, largest junction forward bias (V)
+     - 0.3
+     - 0.205
+     - 0.264
+     - 0.163
+     - saff_stress, schematic
    * - START sweep: steps out of order, fine codes missing
      - 0, 0
      - 0, 0
@@ -237,19 +251,19 @@ at the same corner and seed. A figure marked open stands in ``signoff/pending``.
      - power, extracted core, and the routed control
    * - DNL rms, worst of 5 seeds (LSB)
      - 0.05
-     - 0.0008
-     - 0.0010
      - 0.0012
+     - 0.0012
+     - 0.0014
      - model, parameters from the extracted line and schematic samplers
    * - INL rms, worst of 5 seeds (LSB)
      - 0.15
-     - 0.0013
-     - 0.0024
-     - 0.0018
+     - 0.0015
+     - 0.0010
+     - 0.0021
      - model, as above
    * - Model against in-circuit thresholds (LSB)
      - 0.05
-     - 0.0435
+     - 0.0432
      -
      -
      - model, core as wired against the model
@@ -288,7 +302,7 @@ so both figures are far below their limits.
 
 The fixed event of each sweep lies at least 60 ps from every threshold of its interpolator at
 each corner, a row of this project, which is open at tt and ff_1v98_85 for the START sweep
-(45.1 and 53.9 ps) and at ff_1v98_85 for the STOP sweep (54.0 ps). The codes are right at every
+(47.5 and 57.0 ps) and at ff_1v98_85 for the STOP sweep (57.5 ps). The codes are right at every
 corner.
 
 Curves
@@ -296,13 +310,13 @@ Curves
 
 .. figure:: lock_from_reset.png
 
-   Last tap against one period from reset at the three corners, extracted line and pump
-   (dll_lock, CI run of commit 3cdeb31).
+   Last tap against one period from reset at the three corners, extracted line and pump, 5 ps
+   largest step (dll_lock_converged, ``make converge`` on the tree of commit bd7923e).
 
 .. figure:: start_sweep.png
 
    Codes with START swept over one period in half-LSB steps, extracted core (sweep_start,
-   CI run of commit 3cdeb31).
+   CI run of commit 070c703).
 
 .. figure:: dnl_inl.png
 
@@ -318,5 +332,6 @@ Curves
 
    Charge pump with its buffer and loop capacitor.
 
-The curves are written by ``scripts/plot_curves.py`` from a sign-off run's folder, by
+The curves are written by ``scripts/plot_curves.py`` from a sign-off run's folder (the lock
+curve from a ``make converge`` run's, given with ``--lock``), by
 ``scripts/plot_density.py`` from the model bench's table, and by ``layout/draw.py --pictures doc``.

@@ -180,8 +180,8 @@ DR-23, DR-27 and DR-28, which concern the control's flow, its bench and the mode
      - Loop capacitor units cut to about 120 fF, the line's bias at four times the density so
        that its nodes follow vctrl, the reset pfet's leak removed. Stretch rows at 50 cycles
        and 10 ps.
-     - ``lock_cycles``, ``lock_error``, ``lock_cycles_target``, ``lock_error_target``; ff is
-       still open in ``signoff/pending``
+     - ``lock_cycles``, ``lock_error``, ``lock_cycles_target``, ``lock_error_target``, and
+       ``make converge``
    * - DR-18
      - dll_lock gave the short rst_n pulse only 60 cycles, fewer than lock from reset took.
      - serious
@@ -347,8 +347,8 @@ converter deck at tt under two step controls. Each case below comes from those r
    * - DR-35
      - ready rose on the 64th clk0 edge while the loop at ff had not locked after 70 cycles.
      - minor
-     - Lock at ff now takes 66 cycles after extraction, still after ready.
-     - ``lock_before_ready``, open in ``signoff/pending``
+     - Lock at ff takes 23 cycles after extraction, before ready.
+     - ``lock_before_ready``
    * - DR-36
      - The static-error targets did not add up: a 2 mV buffer offset alone is about 7.8 ps at
        tt, and a longer overlap multiplies the random share (up to 8 ps at 216 ps of overlap in
@@ -374,7 +374,8 @@ converter deck at tt under two step controls. Each case below comes from those r
      - moderate
      - The converter rows hold the largest t16 error over the strobed cycles, and dll_lock is
        shown converged first.
-     - pending, ``converter_lock_error`` in ``signoff/pending``
+     - ``make converge`` for dll_lock (halving its step moves it by at most 0.3 ps); pending,
+       ``converter_lock_error`` in ``signoff/pending``
    * - DR-40
      - The budget did not close with the accurate converter control, at 3.4 to 5 times the loose
        cost.
@@ -403,3 +404,9 @@ Findings of runs made after the fourth review, each with its fix.
      - serious
      - window_end timed by an nfet gate capacitor, within 0.065 V of the rails.
      - ``saff_junction_bias``, ``saff_device_voltage`` (open at tt and ff)
+   * - R-2
+     - The ff lock miss, 15.8 ps and 66 cycles, was the simulator's: with device bypass the last
+       tap wandered by several ps from cycle to cycle.
+     - serious
+     - dll_lock without bypass at 20 ps, and ``make converge`` at 5 and 2.5 ps.
+     - ``lock_error``, ``lock_before_ready``, ``make converge``

@@ -256,7 +256,7 @@ Lock error from device bypass
    ss_1v62_m40 and ff_1v98_85 with a 5 ps largest step, and locks in 27, 47 and 23 cycles.
    That step costs 36 to 39 CPU-minutes a run, so ``dll_lock`` runs without bypass at 20 ps,
    which settles at +3.0, +1.2 and -8.5 ps for the CPU that it took before, and ``make
-   converge`` runs 5 ps and 2.5 ps.
+   converge`` runs 5 ps and 2.5 ps, which differ by at most 0.3 ps.
 
 Floor riser crossed the nmos row
    The longer buffer loads made the pump's nmos row 3.4 um wider than the floor resistor, whose

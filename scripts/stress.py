@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-# Kit documentation, 1.8 V FETs: VGS and VDS of 0 to 1.95 V, VBS of +0.3 to -1.95 V.
+# SkyWater SKY130 PDK documentation, Device Details, 1.8V NMOS FET and 1.8V PMOS FET: VGS and VDS
+# of 0 to 1.95 V and VBS of +0.3 to -1.95 V. The supply reaches 1.98 V, which raises the ceiling.
 TERMINAL_LIMIT_V = 1.95
 JUNCTION_LIMIT_V = 0.3
 PAIRS = (("g", "s"), ("g", "d"), ("d", "s"), ("g", "b"), ("d", "b"), ("s", "b"))
@@ -49,7 +50,7 @@ def read_subckt(text, cell):
         if words[0].startswith("."):
             raise ValueError(f"{cell}: unexpected '{words[0]}' inside the subcircuit")
         if words[0][0] in "cr":
-            passives.append((words[0], words[0][0]))
+            passives.append((words[0], "capacitor" if words[0][0] == "c" else "resistor"))
             continue
         if words[0][0] not in "xm":
             raise ValueError(f"{cell}: element '{words[0]}' cannot be judged")
