@@ -125,12 +125,13 @@ tt_025C_1v80 with the switching activity of a gate-level run at that rate.
 Performance
 -----------
 
-Every figure below comes from the CI run of commit 070c703 on 2026-12-22 (``bash .ci/run`` on
-a clean clone), except lock and the last tap, which come from ``make converge`` at a 5 ps
-largest step (see the README, "Lock at a converged step"). The delay line and the charge pump with its buffer and loop capacitor are
-extracted from their layouts (capacitance only), and the PFD, the interpolators and the kit cells
-are schematics. The model's parameters come from the extracted line and the schematic samplers
-at the same corner and seed. A figure marked open stands in ``signoff/pending``.
+Every figure below comes from the CI run of commit 53771ce on 2026-12-22 (``bash .ci/run`` on a
+clean clone, the same figures as that of commit 070c703), except lock and the last tap, which
+come from ``make converge`` at a 5 ps largest step (see the README, "Lock at a converged step").
+The delay line and the charge pump with its buffer and loop capacitor are extracted from their
+layouts (capacitance only), and the PFD, the interpolators and the kit cells are schematics. The
+model's parameters come from the extracted line and the schematic samplers at the same corner
+and seed. A figure marked open stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
