@@ -118,12 +118,12 @@ there to within 0.1 ps, and the bias poles lie above 70 MHz.
 
 ### Lock at a converged step
 
-dll_lock in CI runs without device bypass at a largest step of 20 ps, and its figures above
-come from that step. `make converge` runs the same deck at 5 ps and at half the step and charge
-tolerance, and those runs give the lock figures of the datasheet. The 5 ps runs come from `make converge` on the tree of commit
-bd7923e and the 2.5 ps runs from `signoff sim corners/converge.toml dll_lock_half` on that
-commit, both on 2026-12-22, with the line and pump extracted. The error is t16 less one period,
-steady over the last 20 of 80 cycles in every run.
+dll_lock in CI runs without device bypass at a largest step of 20 ps, and its figures above come
+from that step. `make converge` runs the same deck at 5 ps and at half the step and charge
+tolerance, and those runs give the lock figures of the datasheet. The 5 ps runs come from `make
+converge` on the tree of commit bd7923e and the 2.5 ps runs from `signoff sim
+corners/converge.toml dll_lock_half` on that commit, both on 2026-12-22, with the line and pump
+extracted. The error is t16 less one period, steady over the last 20 of 80 cycles in every run.
 
 | Figure | tt | ss_1v62_m40 | ff_1v98_85 |
 |---|---|---|---|
@@ -144,7 +144,7 @@ come from dll_lock at the converged 5 ps step, `signoff sim corners/converge.tom
 dll_lock_converged --schematic` on commit 070c703 for the schematic and `make converge` on
 commit bd7923e for the extracted line and pump, both on 2026-12-22. The pump skew and the bias
 pole come from `signoff sim ... --schematic` on the tree of commit 3cdeb31 and vcdl_range runs
-on the same bias (2026-12-21), and from the CI run of commit 070c703.
+on the same bias (2026-12-21), and from the CI run of commit 53771ce.
 
 | Figure | Source | tt | ss_1v62_m40 | ff_1v98_85 |
 |---|---|---|---|---|
